@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# Makefile  Magelin build, simulation and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+CONFIG := signoff/magelin.toml
+
+.PHONY: all build sim test pytest signoff clean
+
+all: build
+
+include make/sequencer.mk
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+build: sequencer benches/prbs7.inc
+
+benches/prbs7.inc: scripts/prbs7_pwl.py
+	$(PYTHON) scripts/prbs7_pwl.py $@
+
+# ------------------------------------------------------------------------------
+# Eye at the typical corner, 14 uA
+# ------------------------------------------------------------------------------
+SIM_RUN := build/signoff/magelin.sim.eye
+
+sim: build
+	signoff sim $(CONFIG) eye --corner tt --at ipp=14u
+	$(PYTHON) scripts/eye_plot.py $$(ls -d $(SIM_RUN)/spec/eye/*/ | head -n 1)eye.dat build/eye_tt_14u.png
+
+# ------------------------------------------------------------------------------
+# Whole check
+# ------------------------------------------------------------------------------
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+* ------------------------------------------------------------------------------
+* tia.spice  Gain-controlled transimpedance amplifier
+* ------------------------------------------------------------------------------
+
+.subckt tia iin vo vagc en ib isw vdd vss
+
+* ------------------------------------------------------------------------------
+* Enable inverter
+* ------------------------------------------------------------------------------
+xmpi  enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmni  enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Local mirrors
+* ------------------------------------------------------------------------------
+* 50 uA reference from the constant-gm core
+xmnr  ib   ib   vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnm  npd  ib   vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* PMOS rails: long one for the pedestal, short one for the bleed
+xmpd  npd  npd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnm2 nps  ib   vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmps  nps  nps  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpx1 npd  en   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpx2 nps  en   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* 50 uA into a diode plus 6 kohm puts vcas 0.3 V above one Vgs, so T1 keeps 0.25 V
+xmpc  vcas npd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrc   vcas nc   vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+xmnc  nc   nc   vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ------------------------------------------------------------------------------
+* Gain stage T1, T2
+* ------------------------------------------------------------------------------
+* T1 at 7.5 uA/um: gm near 20 mS at 1.5 mA with Vgs low enough for the headroom of vo
+xt1   n1   iin  vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+xt2   vo   vcas n1  vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+* 1 kohm load gives a gain near 20 with the bleed carrying most of T1's current
+xrl   vdd  vo   vss sky130_fd_pr__res_high_po w=2 l=4.9
+* bleed, 0.9 mA
+xmbl  vo   nps  vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.25 nf=8 ad=10.44 as=10.44 pd=74.32 ps=74.32
+
+* ------------------------------------------------------------------------------
+* Follower T3 and its sink
+* ------------------------------------------------------------------------------
+* body on source, as drawn in an isolated p-well
+xt3   nd3  vo   fb   fb  sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+* header opens T3's drain in power-down, which would otherwise drive fb through Rf into the clamp
+xmhd  nd3  enb  vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.5 ps=123.5
+* 4 mA sink from the 100 uA swing current, so it holds overload at every corner
+* wide for a low Vdsat, since fb sits near 0.3 V under light at ff and 105 C
+xmsd  isw  isw  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmsk  fb   isw  vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.3 nf=80 ad=116 as=116 pd=823.2 ps=823.2
+
+* ------------------------------------------------------------------------------
+* Feedback network
+* ------------------------------------------------------------------------------
+* Rf 2 kohm
+xrf   iin  fb   vss sky130_fd_pr__res_high_po w=1 l=5
+* AGC shunt in T3's p-well, so its body sits on fb and the gate drive holds at 1.62 V
+xmagc iin  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* series R and C across Rf flatten the peaking
+xrz   iin  nz   vss sky130_fd_pr__res_high_po w=1 l=2.1
+xcz   nz   fb   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* a second series C whose R is an AGC device, so the lead grows as Rf falls
+xclf  iin  nlf  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xmlf  nlf  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* Input pedestal
+* ------------------------------------------------------------------------------
+* 100 uA through Rf drops fb 0.2 V below iin, so vo clears VDD at ss and -40 C
+xmped iin  npd  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* ------------------------------------------------------------------------------
+* Gain shunt
+* ------------------------------------------------------------------------------
+* source and body on fb, beside the AGC device, so the shunt opens as Rf falls
+xmnsh vsh  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 100 kohm pull-up, so a few uA in the AGC branch already open the shunt
+xrsh  vdd  vsh  vss sky130_fd_pr__res_high_po w=0.35 l=107
+* near 250 ohm fully on, so the load falls to 200 ohm and the loop's Q stays near 1 at the least Rf;
+* the series 50 ohm bounds the current that T1 must take at ff and 105 C
+xmgs  ngs  vsh  vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xrgs  ngs  vo   vss sky130_fd_pr__res_high_po w=20 l=1.8
+
+* ------------------------------------------------------------------------------
+* Input clamp
+* ------------------------------------------------------------------------------
+* carries 1.6 mA of photocurrent in power-down with under 0.1 V
+xmcl  iin  enb  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+xwvo  vo   vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xwfb  fb   vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xwin  iin  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+.ends tia
