@@ -10,12 +10,13 @@ Magelin limiter stage AC bench
 * ------------------------------------------------------------------------------
 vdd   vdd   0 {vdd}
 ven   en    0 {vdd}
-xbias en ib_tia ib_agc ib_s2d ib_la1 ib_la2 ib_la3 ib_cml ib_sd isw_tia isw_cml vdd 0 bias
+xbias en ib_tia ib_agc ib_s2d ib_la1 ib_la2 ib_la3 ib_cml ib_sd isw_tia isw_agc isw_cml vdd 0 bias
 * references with no stage here end in diodes as in the core
 xdt   ib_tia ib_tia 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xda   ib_agc ib_agc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdsd  ib_sd  ib_sd  0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdw   isw_tia isw_tia 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdw   isw_tia isw_tia 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdw2  isw_agc isw_agc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
 * Source stage

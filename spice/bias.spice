@@ -2,7 +2,7 @@
 * bias.spice  Constant-gm and swing current references
 * ------------------------------------------------------------------------------
 
-.subckt bias en ib_tia ib_agc ib_s2d ib_la1 ib_la2 ib_la3 ib_cml ib_sd isw_tia isw_cml vdd vss
+.subckt bias en ib_tia ib_agc ib_s2d ib_la1 ib_la2 ib_la3 ib_cml ib_sd isw_tia isw_agc isw_cml vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable inverter
@@ -84,6 +84,7 @@ xmpof psw  en  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * swing outputs, 100 uA each
 xms1  isw_tia psw vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
+xms3  isw_agc psw vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
 xms2  isw_cml psw vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
 
 .ends bias

@@ -38,16 +38,16 @@ xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * T1 at 7.5 uA/um: gm near 20 mS at 1.5 mA with Vgs low enough for the headroom of vo
 xt1   n1   iin  vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
 xt2   vo   vcas n1  vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
-* 1 kohm load gives a gain near 20 with the bleed carrying most of T1's current
-xrl   vdd  vo   vss sky130_fd_pr__res_high_po w=2 l=4.9
-* bleed, 0.9 mA
-xmbl  vo   nps  vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.25 nf=8 ad=10.44 as=10.44 pd=74.32 ps=74.32
+* 500 ohm load: gain near 10 keeps the loop's Q under 1 at full gain with vo's pole near 0.9 GHz
+xrl   vdd  vo   vss sky130_fd_pr__res_high_po w=4 l=4.9
+* bleed, 0.5 mA
+xmbl  vo   nps  vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * ------------------------------------------------------------------------------
 * Follower T3 and its sink
 * ------------------------------------------------------------------------------
-* body on source, as drawn in an isolated p-well
-xt3   nd3  vo   fb   fb  sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+* body on source, as drawn in an isolated p-well; 10 uA/um keeps Vgs3 low for vo's headroom at ss and -40 C
+xt3   nd3  vo   fb   fb  sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 * header opens T3's drain in power-down, which would otherwise drive fb through Rf into the clamp
 xmhd  nd3  enb  vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.5 ps=123.5
 * 4 mA sink from the 100 uA swing current, so it holds overload at every corner
@@ -61,7 +61,7 @@ xmsk  fb   isw  vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.3 nf=80 ad=116 as=116 
 * Rf 2 kohm
 xrf   iin  fb   vss sky130_fd_pr__res_high_po w=1 l=5
 * AGC shunt in T3's p-well, so its body sits on fb and the gate drive holds at 1.62 V
-xmagc iin  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmagc iin  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=8.7 pd=61.74 ps=61.74
 * series R and C across Rf flatten the peaking
 xrz   iin  nz   vss sky130_fd_pr__res_high_po w=1 l=2.1
 xcz   nz   fb   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -78,14 +78,20 @@ xmped iin  npd  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.5
 * ------------------------------------------------------------------------------
 * Gain shunt
 * ------------------------------------------------------------------------------
-* source and body on fb, beside the AGC device, so the shunt opens as Rf falls
-xmnsh vsh  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 100 kohm pull-up, so a few uA in the AGC branch already open the shunt
-xrsh  vdd  vsh  vss sky130_fd_pr__res_high_po w=0.35 l=107
-* near 250 ohm fully on, so the load falls to 200 ohm and the loop's Q stays near 1 at the least Rf;
-* the series 50 ohm bounds the current that T1 must take at ff and 105 C
-xmgs  ngs  vsh  vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
-xrgs  ngs  vo   vss sky130_fd_pr__res_high_po w=20 l=1.8
+* 60 ohm on vo above 130 MHz, switched to ground by the AGC voltage. The series
+* capacitor keeps it free of DC current, and it only has to act near the loop's
+* crossover, so the loop's Q holds as Rf falls.
+xcsh  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrsh  nsh  nsw  vss sky130_fd_pr__res_high_po w=20 l=2.4
+xmsw  nsw  vsw  vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* the switch's gate follows a sense device beside the AGC device (gate vagc, source and body
+* on fb), so the gain falls only as Rf does, at every corner
+xmse  nse  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpse nse  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmpsm vsw  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmnd  vsw  vsw  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* holds the switch off against the PMOS leakage at ff and 105 C
+xrlk  vsw  vss  vss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * ------------------------------------------------------------------------------
 * Input clamp
