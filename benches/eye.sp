@@ -40,13 +40,17 @@ csd   sd_raw 0 5f
 * Power over the eye window
 * ------------------------------------------------------------------------------
 bpw   pw    0 v=-v(vdd)*i(vdd)*1000
-.meas tran power_mw avg v(pw) from={tstop-203.2n} to={tstop}
 
 .tran 10p {tstop} 0 20p
 .save v(farp) v(farn) v(pat) v(xcore.vagc) v(pw)
 
+* the power measure stays in .control, since a .meas card beside a .control
+* run makes ngspice simulate twice
 .control
 run
+let window_end = time[length(time)-1]
+let window_begin = window_end - 203.2e-9
+meas tran power_mw avg v(pw) from=$&window_begin to=$&window_end
 let vdiff = v(farp) - v(farn)
 let vagc = v(xcore.vagc)
 set wr_singlescale

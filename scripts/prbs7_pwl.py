@@ -52,7 +52,7 @@ def deck_text(pairs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--periods", type=int, default=20, help="PRBS7 periods written out")
+    parser.add_argument("--periods", type=int, default=46, help="PRBS7 periods written out")
     args = parser.parse_args(argv)
     if args.periods < 1:
         parser.error("--periods must be 1 or more")

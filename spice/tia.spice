@@ -49,7 +49,8 @@ xmbl  vo   nps  vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=5.8 p
 * body on source, as drawn in an isolated p-well; 10 uA/um keeps Vgs3 low for vo's headroom at ss and -40 C
 xt3   nd3  vo   fb   fb  sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 * header opens T3's drain in power-down, which would otherwise drive fb through Rf into the clamp
-xmhd  nd3  enb  vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.5 ps=123.5
+* long channel, since a 0.15 um header leaked 10 uA at ff and 105 C
+xmhd  nd3  enb  vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 * 4 mA sink from the 100 uA swing current, so it holds overload at every corner
 * wide for a low Vdsat, since fb sits near 0.3 V under light at ff and 105 C
 xmsd  isw  isw  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58

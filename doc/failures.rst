@@ -1,0 +1,100 @@
+===============
+Design failures
+===============
+
+Each failure met while designing the receiver is listed with its cause and fix,
+in the order in which it was found. The figures come from hand runs of the
+project's benches at the named corner (ngspice 45, models of the kit's combined
+library), unless a sign-off run is named.
+
+1. CML tail outside the model bins
+==================================
+
+The 11 mA tail of the output stage was drawn as one 1100 um device. ngspice
+stopped with "could not find a valid modelname", since the kit bins
+nfet_01v8 up to 1010 um. The tail is now two 550 um halves.
+
+2. Pattern source stalled the time step
+=======================================
+
+The PRBS7 source used ngspice's PWL repeat (r=). A third of the way into the
+second period the time step fell to 2.5e-23 s and the run stopped. The
+generator now writes every period out, forty-six in all, enough for the longest bench.
+
+3. Lossless line stalled the time step
+======================================
+
+With the 50 ohm, 200 ps output lines written as ngspice T elements, the 1.4 mA
+eye run stopped at 171 ns with "Timestep too small". The lines are now five LC
+sections each (cut-off near 8 GHz). Ten sections took 5 minutes for a 1.5 us
+run, five took 3 minutes, and both gave the same eye within 0.3 mV.
+
+4. No headroom for vo at ss and -40 C
+=====================================
+
+In the dark the follower holds the feedback node at the input, so the
+amplifier output sits at Vgs1 + Vgs3. On this kit nfet_01v8 at L = 0.15 um
+needs 0.78 V at 5 uA/um and 0.82 V at 10 uA/um at ss and -40 C, so vo sat at
+1.60 V against a 1.62 V supply and the bleed and load had nothing left. A
+100 uA pedestal current now flows from a PMOS into the input and through Rf,
+so the feedback node sits 0.2 V below the input. The follower was widened to
+400 um for 10 uA/um. The replica in the gain-control detector carries the same
+pedestal. At ss, 1.62 V and -40 C the dark vo is now 1.42 V.
+
+5. Swing reference lost regulation at ss and -40 C
+==================================================
+
+The swing loop set VDD/4 across its replica resistor. Its PMOS diode needed a
+source-gate voltage of 1.34 V at ss and -40 C, which left the NMOS between
+them in triode and the loop at its rail, with 60 uA in place of 90 uA. The
+reference is now VDD/8 from eight equal resistor units, and the diode and its
+mirrors are 64 um wide at L = 0.5 um. The loop now delivers 90 uA there and
+99.7 uA at tt.
+
+6. Amplifier loop peaking under full gain control
+=================================================
+
+With Rf shunted to 180 ohm or less the input pole rose above the pole at vo,
+and the transimpedance peaked by 24 dB to 40 dB at 1.6 mA (tia_ac, tt). A PMOS
+shunt from VDD to vo, as planned, cut the peaking only when it drew 5 mA to
+11 mA, and at ff, 1.98 V and 105 C it drove T1 into triode and closed the eye
+at 1.4 mA (pulse-width distortion 0.21 UI). The gain shunt is now 60 ohm in
+series with a 20 pF MIM capacitor from vo to an NMOS switch to ground, so it
+draws no DC current and acts above 130 MHz, near the loop's crossover. The
+switch's gate is driven from a sense device beside the AGC device (gate vagc,
+source and body on fb), so the gain falls as Rf does at every corner. A second
+series capacitor across Rf, switched by another AGC device, adds lead at full
+gain control. The peaking is now 0.4 dB or less from 0 to 1.6 mA at tt, at ss,
+1.62 V and -40 C, and at ff, 1.98 V and 105 C.
+
+7. Gain-control threshold moved with the corner
+===============================================
+
+The 1/16-scale replica put the threshold 0.29 V to 0.40 V below the dark vo in
+place of 0.2 V, since its narrow pedestal device ran 30% high at ff and 105 C,
+its sink had another channel length than its reference, and its Rf had another
+width, so the resistor heads weighed differently with temperature. The replica
+is now at 1/4 scale, every current comes from the same unit devices as the
+amplifier's, and its Rf and load are four units of the amplifier's own
+resistors in series. The threshold is now 0.20 V at tt, 0.22 V at ff, 1.98 V
+and 105 C, and 0.17 V at ss, 1.62 V and -40 C.
+
+8. Follower sink in triode under light
+======================================
+
+At ff, 1.98 V and 105 C the feedback node fell to 0.1 V under regulation, with
+the pedestal at 150 uA, and the 400 um sink left saturation. The pedestal is
+now 100 uA and the sink 800 um wide, with a replica sink of the same density.
+
+9. Gain-control pump short of range at ss and -40 C
+===================================================
+
+At 1.6 mA and ss, 1.62 V and -40 C the charge pump's PMOS could not lift vagc
+above 1.37 V, so the loop left regulation. The pump mirror is now 8 um wide.
+
+10. Gain shunt half on in the dark at ff and 105 C
+==================================================
+
+Leakage of the sense mirror's PMOS at ff and 105 C held the shunt switch's
+gate at 0.52 V in the dark, which cut the dark bandwidth from 0.60 GHz to
+0.45 GHz. A 100 kohm resistor now holds the gate low.
