@@ -35,13 +35,13 @@ csd   sd_raw 0 5f
 * Levels at the end of the run
 * ------------------------------------------------------------------------------
 .tran 20p 0.8u 0 50p
-.save v(vdd) v(sd_raw) v(xcore.xsd.SDFILT) v(xcore.xsd.SDREF)
+.save v(vdd) v(sd_raw) v(xcore.xsd.sig_avg) v(xcore.xsd.ref_rect)
 
 .control
 run
 meas tran sd_end find v(sd_raw) at=0.8u
-meas tran filt_end find v(xcore.xsd.SDFILT) at=0.8u
-meas tran ref_end find v(xcore.xsd.SDREF) at=0.8u
+meas tran filt_end find v(xcore.xsd.sig_avg) at=0.8u
+meas tran ref_end find v(xcore.xsd.ref_rect) at=0.8u
 let level = sd_end / v(vdd)[0]
 let margin_mv = 1000 * (filt_end - ref_end)
 print level margin_mv

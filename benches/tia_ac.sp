@@ -45,8 +45,7 @@ let peaking_db = zt_peak_dbohm - zt_20m_dbohm
 let ztmid = zt_20m_dbohm - 3
 meas ac f3db_hz when zt=ztmid fall=last
 let f3db_ghz = f3db_hz / 1e9
-let vagc_v = v(xcore.vagc)[0]
-print peaking_db f3db_ghz vagc_v
+print peaking_db f3db_ghz
 .endc
 
 .end

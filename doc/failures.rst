@@ -98,3 +98,45 @@ above 1.37 V, so the loop left regulation. The pump mirror is now 8 um wide.
 Leakage of the sense mirror's PMOS at ff and 105 C held the shunt switch's
 gate at 0.52 V in the dark, which cut the dark bandwidth from 0.60 GHz to
 0.45 GHz. A 100 kohm resistor now holds the gate low.
+
+11. Power-down leakage of the follower header
+=============================================
+
+At ff, 1.98 V and 105 C the macro drew 12.5 uA in power-down (pd_current, hand
+run). The 120 um, 0.15 um PMOS header on the follower's drain leaked 10.5 uA
+through T3, Rf and the input clamp, and the sense mirror of the gain shunt
+another 2 uA. The header is now 400 um at L = 0.5 um, and the same run gives
+1.9 uA.
+
+12. Input above the supply at wake-up under light
+=================================================
+
+With 0.8 mA to 1.6 mA of light at wake-up, the input clamp opened before the
+bias and the gain control were up, and iin rose to 2.68 V for about 25 ns
+(tia and agcdet with the bias block, tt). A PMOS clamp from iin to ground,
+with its gate at VDD/4, now holds iin to 1.58 V at tt and 1.46 V at ff,
+1.98 V and 105 C. It stays off below about 1.1 V, above the highest input level
+in regulation.
+
+13. Pedestal followed the constant-gm current
+=============================================
+
+The first pedestal came from the constant-gm reference, so it was 56 uA at ss,
+1.62 V and -40 C with high resistors, where the headroom was needed, and
+163 uA at ff and 105 C, where it pushed the follower's sink near triode. The
+pedestal and the replica's threshold unit now come from the swing current.
+
+14. Gain-control ripple read as overshoot
+=========================================
+
+At ff, 1.98 V and 105 C with low resistors, vagc moved only 27 mV when 1.4 mA
+data started, and the pump's ripple of 14 mV made the overshoot figure 38.6 %
+against its 25 % limit. The pump now steers 10 uA into 10 pF, with 1 uA of
+discharge.
+
+15. Eye bench simulated twice
+=============================
+
+A .meas card beside a .control block with run makes ngspice 45 run the
+transient twice in batch mode. The eye bench's power measure is now inside
+.control, which halves its time.

@@ -43,8 +43,12 @@ xrrf1 rin  rf1  vss sky130_fd_pr__res_high_po w=1 l=5
 xrrf2 rf1  rf2  vss sky130_fd_pr__res_high_po w=1 l=5
 xrrf3 rf2  rf3  vss sky130_fd_pr__res_high_po w=1 l=5
 xrrf4 rf3  rfb  vss sky130_fd_pr__res_high_po w=1 l=5
-* pedestal plus threshold, (100 uA + 100 uA) / 4, one unit, so rvo sits 0.2 V below the dark vo
-xrpd  rin  npd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pedestal plus threshold, (100 uA + 100 uA) / 4 of swing current, so rvo sits 0.2 V
+* below the dark vo as a fixed share of VDD
+xmnw  npw  isw  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpw  npw  npw  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpx3 npw  en   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpd  rin  npw  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * dominant pole for the replica loop
 xcrin rin  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -59,15 +63,15 @@ xmnc  rnc  rnc  vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=
 * the pair steers its tail to the pump while vo sits below the threshold rvo
 xmca  vdd  vo   ncs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcb  nup  rvo  ncs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 20 uA tail
-xmct  ncs  ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA tail
+xmct  ncs  ib   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide for a small overdrive, so vagc reaches within 0.1 V of VDD at ss and -40 C
 xmpu  nup  nup  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpu2 vagc nup  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2 uA discharge
-xmdn  vagc ib   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 pF integrator, 4 V/us up and 0.4 V/us down
-xcagc vagc vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 1 uA discharge
+xmdn  vagc ib   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 10 pF integrator, 1 V/us up and 0.1 V/us down, so a bit's ripple on vagc stays near 1 mV
+xcagc vagc vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 xmrs  vagc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------

@@ -73,8 +73,12 @@ xmlf  nlf  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 
 * ------------------------------------------------------------------------------
 * Input pedestal
 * ------------------------------------------------------------------------------
-* 100 uA through Rf drops fb 0.2 V below iin, so vo clears VDD at ss and -40 C
-xmped iin  npd  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 100 uA of swing current through Rf drops fb 0.2 V below iin, so vo clears VDD at
+* ss and -40 C; as VDD over a resistor it drops the same share of VDD at every corner
+xmnw  npw  isw  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpw  npw  npw  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpx3 npw  en   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmped iin  npw  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ------------------------------------------------------------------------------
 * Gain shunt
@@ -99,6 +103,16 @@ xrlk  vsw  vss  vss sky130_fd_pr__res_high_po w=0.35 l=107
 * ------------------------------------------------------------------------------
 * carries 1.6 mA of photocurrent in power-down with under 0.1 V
 xmcl  iin  enb  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS overload clamp: off below about 1.1 V at ff and 105 C and 1.4 V at ss and
+* -40 C, it holds the input inside the supply while the bias and the gain
+* control come up under full light
+xmoc  vss  vgc  iin  vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xrc1  vdd  nc1  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrc2  nc1  nc2  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrc3  nc2  vgc  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrc4  vgc  nc4  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xmce  nc4  en   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

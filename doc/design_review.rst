@@ -1,0 +1,127 @@
+=============
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and read only the specification, the plan and the locked limits. They
+worked concrete cases by hand from the kit's model parameters. The changes made
+while the first cut was designed (rows R8 to R11) were reviewed in the same way,
+by a reviewer who read the specification, the plan and the changed netlists and
+ran operating-point and AC decks of the changed blocks. Each row below gives
+the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. The figures in the last column name the run that made them.
+
+1 Review of the plan
+====================
+
+The plan's seven serious faults are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A constant-gm current goes as 1/(mu Cox R^2), so at ss and -40 C the
+       CML tail fell to 5.1 mA to 7.0 mA (268 mV to 368 mV at the far end) and
+       the follower's sink to 1.8 mA to 2.45 mA.
+     - Blocks eye_height at ss and -40 C
+     - The bias block adds a swing current, a fixed share of VDD across a
+       res_high_po replica, for the CML tail and the follower's sink.
+     - R1_RUN
+   * - R2
+     - A signal-detect threshold made as an I.R drop of the constant-gm current
+       moved to 14 uA to 17 uA at ff and 105 C.
+     - Blocks sd_high at ff and 105 C
+     - The threshold is a res_high_po divider of VDD on a replica rectifier.
+     - R2_RUN
+   * - R3
+     - At 1.4 mA data starts 6 dB away from the regulated state, and a 0.8 us
+       converter reference left 0.09 UI to 0.16 UI of pulse-width distortion.
+     - Blocks pwd at the ss corners
+     - The reference integrator has a time constant of 160 ns, the long eye
+       runs last 1.5 us, and the eye figures come from the last two PRBS7
+       periods.
+     - R3_RUN
+   * - R4
+     - Gain 3 at a 0.5 V pp limited swing needs gm/Id of 24, which no device
+       size gives with 3.5 GHz of bandwidth.
+     - Blocks main, eye_height and eye_width
+     - Every stage after the amplifier runs at gm/Id near 12 with a 1 V pp
+       limited swing.
+     - R4_RUN
+   * - R5
+     - Light during power-down drove iin above the supply, since the
+       follower's sink was off.
+     - Device over-voltage
+     - An NMOS clamp holds iin to vss while en is low.
+     - R5_RUN
+   * - R6
+     - Peaking referred to 1 MHz read the gain-control loop's high-pass.
+     - False failure of stability_tia
+     - peaking_db is referred to 20 MHz.
+     - R6_RUN
+   * - R7
+     - The CI time budget left out pd_current, the model command, the planted
+       faults and the drawn cells.
+     - Misses the 30-minute aim
+     - Short eye runs at 14 uA, circuit faults on short benches, and a budget
+       of 200 CPU minutes.
+     - R7_RUN
+
+2 Changes made during the first cut
+===================================
+
+The first cut changed the amplifier, the gain-control detector and the swing
+reference. The reasons are in the design failures document (items 4 to 10).
+
+The changes were reviewed as listed below. The reviewer's corners were the
+locked ones, with the resistor and capacitor corners of the kit, which the
+first hand runs had left at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - With Vgs1 + Vgs3 near 1.6 V at ss, 1.62 V and -40 C, vo had no
+       headroom. The first fix, a pedestal current from the constant-gm
+       reference, gave 56 uA at ss and -40 C and 163 uA at ff and 105 C, so
+       at ss and -40 C the bleed was in triode, T1 carried 0.51 mA and the dark
+       bandwidth fell to 0.35 GHz, and at 1.4 mA the eye was 0.51 UI wide.
+     - Endangers eye_width at ss and -40 C and misses the 1.6 mA stretch row
+     - The pedestal is now 100 uA of swing current, so it drops the same share
+       of VDD across Rf at every corner, and the replica's threshold unit comes
+       from the same current.
+     - R8_RUN
+   * - R9
+     - At ff, 1.98 V and 105 C with low resistors, vagc moved only 27 mV when
+       1.4 mA data started, and its 14 mV of ripple made the overshoot figure
+       38.6 %.
+     - Blocks stability_agc at ff and 105 C
+     - The pump's up current is 10 uA and the integrator 10 pF, which cuts the
+       ripple four times.
+     - R9_RUN
+   * - R10
+     - At ff and 105 C the feedback node fell to 0.154 V in '1' bits at 1.4 mA,
+       21 mV above the sink's Vdsat, since the pedestal dropped 0.29 V there.
+     - Slip, risk to the 1.6 mA stretch row
+     - The swing-current pedestal drops 0.2 V at every corner.
+     - R10_RUN
+   * - R11
+     - The planned PMOS gain shunt from VDD to vo drew 5 mA to 11 mA and drove T1
+       into triode at ff and 105 C.
+     - Blocks pwd at ff and 105 C
+     - An AC-coupled 60 ohm shunt whose switch follows a sense device beside
+       the AGC device. The reviewer swept tia_ac over ten DC inputs from 0 to
+       1.6 mA at the four corners and found 1.33 dB of peaking at most.
+     - R11_RUN
