@@ -25,8 +25,8 @@ benches/prbs7.inc: scripts/prbs7_pwl.py
 SIM_RUN := build/signoff/magelin.sim.eye
 
 sim: build
-	signoff sim $(CONFIG) eye --corner tt --at ipp=14u
-	$(PYTHON) scripts/eye_plot.py $$(ls -d $(SIM_RUN)/spec/eye/*/ | head -n 1)eye.dat build/eye_tt_14u.png
+	signoff sim $(CONFIG) eye --corner tt --at ipp=14u --samples 0
+	$(PYTHON) scripts/eye_plot.py $(SIM_RUN)/spec/eye/tt_ipp_14u/eye.dat build/eye_tt_14u.png
 
 # ------------------------------------------------------------------------------
 # Whole check

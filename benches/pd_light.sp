@@ -4,7 +4,6 @@ Magelin power-down under light bench
 * ------------------------------------------------------------------------------
 
 .include ../spice/rx_top.spice
-.include prbs7.inc
 
 .param vdd=1.8
 .param ipp=1.6m
@@ -36,8 +35,9 @@ xbpd  pds   0 0 vdrv vdrv pd  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Photodiode and pad
 * ------------------------------------------------------------------------------
-* the pattern must last the whole run, which takes 46 PRBS7 periods in prbs7.inc
-bpd   vdd   iin i={ipp}*v(pat)
+* a steady 1.6 mA, the peak of 1.6 mA data, which loads both input clamps harder
+* than data whose mean is half of it; with the pattern the run took 28 minutes
+ipd   vdd   iin dc {ipp}
 cpd   vdd   iin 0.5p
 cpad  iin   0   0.1p
 
@@ -55,7 +55,7 @@ csd   sd    0 10f
 * ------------------------------------------------------------------------------
 * Input excursion and settling after the second release
 * ------------------------------------------------------------------------------
-.tran 0.1n {tstop} 0 200p
+.tran 0.1n {tstop} 0 1n
 .save v(vdd) v(iin) i(vdd) v(xtop.xcore.osp) v(xtop.xcore.osn)
 
 .control

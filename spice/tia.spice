@@ -104,15 +104,18 @@ xrlk  vsw  vss  vss sky130_fd_pr__res_high_po w=0.35 l=107
 * carries 1.6 mA of photocurrent in power-down with under 0.1 V
 xmcl  iin  enb  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* PMOS overload clamp: off below about 1.1 V at ff and 105 C and 1.4 V at ss and
+* PMOS overload clamp: off below about 1.0 V at ff and 105 C and 1.3 V at ss and
 * -40 C, it holds the input inside the supply while the bias and the gain
-* control come up under full light
-xmoc  vss  vgc  iin  vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
-xrc1  vdd  nc1  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+* control come up under full light. Its gate rests at vss in power-down, so it
+* is already on when en opens the NMOS clamp.
+xmoc  vss  vgc  iin  vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+xmcp  nc0  enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc1  nc0  nc1  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrc2  nc1  nc2  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-xrc3  nc2  vgc  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-xrc4  vgc  nc4  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-xmce  nc4  en   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc3  nc2  nc3  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrc4  nc3  vgc  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrc5  vgc  vss  vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xmcz  vgc  enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
