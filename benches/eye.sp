@@ -42,7 +42,7 @@ csd   sd_raw 0 5f
 bpw   pw    0 v=-v(vdd)*i(vdd)*1000
 
 .tran 10p {tstop} 0 20p
-.save v(farp) v(farn) v(pat) v(xcore.vagc) v(pw)
+.save v(farp) v(farn) v(pat) v(xcore.vagc) v(pw) v(vdd) v(outp) v(outn) v(xcore.vo) v(xcore.xs2d.vref)
 
 * the power measure stays in .control, since a .meas card beside a .control
 * run makes ngspice simulate twice
@@ -51,6 +51,13 @@ run
 let window_end = time[length(time)-1]
 let window_begin = window_end - 203.2e-9
 meas tran power_mw avg v(pw) from=$&window_begin to=$&window_end
+
+* CML tail from the DC drop on both outputs, each a nominal 50 ohm on chip beside 50 ohm
+* at the far end, and the converter reference against the mean of vo
+let tail = (2 * v(vdd) - v(outp) - v(outn)) / 25 * 1000
+meas tran cml_tail_ma avg tail from=$&window_begin to=$&window_end
+let ref_error = (v(xcore.xs2d.vref) - v(xcore.vo)) * 1000
+meas tran ref_offset_mv avg ref_error from=$&window_begin to=$&window_end
 let vdiff = v(farp) - v(farn)
 let vagc = v(xcore.vagc)
 set wr_singlescale

@@ -140,3 +140,22 @@ discharge.
 A .meas card beside a .control block with run makes ngspice 45 run the
 transient twice in batch mode. The eye bench's power measure is now inside
 .control, which halves its time.
+
+16. Input above the supply at ss and -40 C after power-down
+===========================================================
+
+With the overload clamp's gate held by a divider that was switched off in
+power-down, the gate had to discharge from VDD when en rose, so the clamp was
+late, and the input reached 1.85 V against the 1.62 V supply at ss and -40 C
+(pd_light with 1.6 mA data, signoff sim). The gate now rests at vss in
+power-down, the divider sits at VDD/5, and the clamp is 200 um wide. The input
+now peaks at 1.46 V there and 1.19 V at ff, 1.98 V and 105 C (pd_light,
+signoff sim, steady 1.6 mA).
+
+17. Power-down bench too slow for CI
+====================================
+
+With the 1.6 mA PRBS7 pattern, the power-down bench ran 28 minutes for each
+corner, since the pattern's edges held the time step small over all 721
+transistors of the sequencer. It now applies a steady 1.6 mA, the peak of that
+data, which loads both input clamps harder, and runs in under 4 minutes.
