@@ -19,8 +19,9 @@ vfast fast  0 0
 * ------------------------------------------------------------------------------
 * Photodiode and pad
 * ------------------------------------------------------------------------------
-* peak-to-peak current in uA, up over 1.5 us and back over 1.5 us
-vamp  amp   0 pwl(0 0 0.1u 0 1.6u {ipp_top*1e6} 3.1u 0)
+* peak-to-peak current in uA, up over 2 us, down over 1 us, then dark until the
+* end, so that release always falls inside the run
+vamp  amp   0 pwl(0 0 0.1u 0 2.1u {ipp_top*1e6} 3.1u 0)
 bpd   vdd   iin i=1e-6*v(amp)*v(pat)
 cpd   vdd   iin 0.5p
 cpad  iin   0   0.1p
@@ -32,7 +33,7 @@ xcore iin outp outn en fast sd_raw vdd 0 rx_core
 csd   sd_raw 0 5f
 .include far_end.inc
 
-.tran 20p 3.2u 0 50p
+.tran 20p 3.6u 0 50p
 .save v(vdd) v(sd_raw) v(amp)
 
 .control
@@ -42,8 +43,7 @@ meas tran t_assert when v(sd_raw)=half rise=1
 meas tran t_release when v(sd_raw)=half fall=1
 meas tran assert_ua find v(amp) at=t_assert
 meas tran release_ua find v(amp) at=t_release
-let hysteresis_db = 20 * log10(assert_ua / release_ua)
-print assert_ua release_ua hysteresis_db
+print assert_ua release_ua
 .endc
 
 .end

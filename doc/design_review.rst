@@ -9,7 +9,8 @@ while the first cut was designed (rows R8 to R11) were reviewed in the same way,
 by a reviewer who read the specification, the plan and the changed netlists and
 ran operating-point and AC decks of the changed blocks. Each row below gives
 the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. The figures in the last column name the run that made them.
+run that covers it. Run A is `signoff run signoff/magelin.toml` on commit
+2419ced, every block as its schematic, with no layout extracted.
 
 1 Review of the plan
 ====================
@@ -32,13 +33,13 @@ The plan's seven serious faults are listed below.
      - Blocks eye_height at ss and -40 C
      - The bias block adds a swing current, a fixed share of VDD across a
        res_high_po replica, for the CML tail and the follower's sink.
-     - R1_RUN
+     - eye at ss and -40 C, 14 uA: 452 mV high, CML tail 9.0 mA from the outputs' DC drop (run A)
    * - R2
      - A signal-detect threshold made as an I.R drop of the constant-gm current
        moved to 14 uA to 17 uA at ff and 105 C.
      - Blocks sd_high at ff and 105 C
      - The threshold is a res_high_po divider of VDD on a replica rectifier.
-     - R2_RUN
+     - sd: at ff and 105 C, 14 uA asserts with 58 mV over the threshold, and at ss and -40 C, 4 uA stays 30 mV under it; both mismatch rows met over 8 samples (run A)
    * - R3
      - At 1.4 mA data starts 6 dB away from the regulated state, and a 0.8 us
        converter reference left 0.09 UI to 0.16 UI of pulse-width distortion.
@@ -46,32 +47,32 @@ The plan's seven serious faults are listed below.
      - The reference integrator has a time constant of 160 ns, the long eye
        runs last 1.5 us, and the eye figures come from the last two PRBS7
        periods.
-     - R3_RUN
+     - eye at ss and 105 C, 1.4 mA: v(ref) 2.1 mV below the window mean of vo; pwd 0.053 UI at worst, at ff and 105 C (run A)
    * - R4
      - Gain 3 at a 0.5 V pp limited swing needs gm/Id of 24, which no device
        size gives with 3.5 GHz of bandwidth.
      - Blocks main, eye_height and eye_width
      - Every stage after the amplifier runs at gm/Id near 12 with a 1 V pp
        limited swing.
-     - R4_RUN
+     - la_ac: gain 2.52 to 2.85 and 2.78 GHz to 4.56 GHz, both open items; eye_height at ss and 105 C, 14 uA: 466 mV (run A)
    * - R5
      - Light during power-down drove iin above the supply, since the
        follower's sink was off.
      - Device over-voltage
      - An NMOS clamp holds iin to vss while en is low.
-     - R5_RUN
+     - pd_light at 1.6 mA: iin peaks at 1.46 V at ss and -40 C and 1.19 V at ff and 105 C; the wake-up figures after the second release are 0.10 us and 0.41 us at ss and -40 C, 0.72 us and 2.39 us at ff and 105 C (run A)
    * - R6
      - Peaking referred to 1 MHz read the gain-control loop's high-pass.
      - False failure of stability_tia
      - peaking_db is referred to 20 MHz.
-     - R6_RUN
+     - tia_ac at every corner: peaking 0.37 dB at most, at idc 0 and 1.6 mA (run A)
    * - R7
      - The CI time budget left out pd_current, the model command, the planted
        faults and the drawn cells.
      - Misses the 30-minute aim
      - Short eye runs at 14 uA, circuit faults on short benches, and a budget
        of 200 CPU minutes.
-     - R7_RUN
+     - run A took 21 min 55 s on 8 cores and 130 CPU minutes
 
 2 Changes made during the first cut
 ===================================
@@ -102,7 +103,7 @@ first hand runs had left at typical.
      - The pedestal is now 100 uA of swing current, so it drops the same share
        of VDD across Rf at every corner, and the replica's threshold unit comes
        from the same current.
-     - R8_RUN
+     - eye_width 0.90 UI at worst at 14 uA; the 1.6 mA stretch row is 0.50 UI wide at ss and -40 C, still missed (run A)
    * - R9
      - At ff, 1.98 V and 105 C with low resistors, vagc moved only 27 mV when
        1.4 mA data started, and its 14 mV of ripple made the overshoot figure
@@ -110,13 +111,13 @@ first hand runs had left at typical.
      - Blocks stability_agc at ff and 105 C
      - The pump's up current is 10 uA and the integrator 10 pF, which cuts the
        ripple four times.
-     - R9_RUN
+     - stability_agc 5.3 % to 16.2 % over the corners (run A)
    * - R10
      - At ff and 105 C the feedback node fell to 0.154 V in '1' bits at 1.4 mA,
        21 mV above the sink's Vdsat, since the pedestal dropped 0.29 V there.
      - Slip, risk to the 1.6 mA stretch row
      - The swing-current pedestal drops 0.2 V at every corner.
-     - R10_RUN
+     - eye at ff and 105 C, 1.6 mA: 0.84 UI wide with no bit error (run A)
    * - R11
      - The planned PMOS gain shunt from VDD to vo drew 5 mA to 11 mA and drove T1
        into triode at ff and 105 C.
@@ -124,4 +125,4 @@ first hand runs had left at typical.
      - An AC-coupled 60 ohm shunt whose switch follows a sense device beside
        the AGC device. The reviewer swept tia_ac over ten DC inputs from 0 to
        1.6 mA at the four corners and found 1.33 dB of peaking at most.
-     - R11_RUN
+     - stability_tia 0.37 dB at most (run A)

@@ -159,3 +159,16 @@ With the 1.6 mA PRBS7 pattern, the power-down bench ran 28 minutes for each
 corner, since the pattern's edges held the time step small over all 721
 transistors of the sequencer. It now applies a steady 1.6 mA, the peak of that
 data, which loads both input clamps harder, and runs in under 4 minutes.
+
+18. SignalDetect low at 14 uA at two corners
+============================================
+
+The detector asserted near 132 mV pp at its inputs, a threshold chosen for
+18 kohm from iin to the first limiter's output. In the core that gain is
+8.4 kohm at ss, 1.62 V and -40 C and 16.7 kohm at ss, 1.62 V and 105 C, so at
+14 uA the detector stayed low at ss and -40 C (filter 8.6 mV under the
+threshold) and at ff, 1.98 V and 105 C (1.6 mV under). The threshold divider's
+units are now 1.33 kohm in place of 2 kohm, which puts assert near 88 mV pp,
+between the 4 uA and 14 uA levels at every corner (sd, signoff sim, all
+corners: 13 mV to 32 mV under the threshold at 4 uA, 38 mV to 80 mV over it at
+14 uA).

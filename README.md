@@ -46,9 +46,56 @@ The macro rx_top has the ports below.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below is spec/table.md of run A, `signoff run signoff/magelin.toml` on
+commit 2419ced (21 min 55 s on 8 cores). Every figure comes from the schematic
+netlists, since no block is drawn yet. Rows that are missed or not measured stand
+in signoff/pending with their reasons. The SignalDetect assert row was not
+measured in run A, since its bench voided on a release that fell outside the
+run; the bench has since been lengthened. The eye at 14 uA at the typical corner
+is below, drawn by the make sim run of 2026-12-21 at 19:44 UTC.
 
-## 4 Layout of the project
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors, 14 uA to 1.4 mA, typical | at most 0 | 0 |  | tt ipp=14u | 0 | 0 | met on the schematic |
+| Bit errors, 14 uA to 1.4 mA | at most 0 | 0 |  | tt ipp=14u | 0 | 0 | met on the schematic |
+| Differential eye height at the far-end loads, 14 uA | at least 300 | 452.4 | mV | ss_cold ipp=14u | 452.4 | 686.38 | met on the schematic |
+| Eye width at the far-end loads, 14 uA | at least 0.6 | 0.8989 | UI | tt ipp=14u | 0.8989 | 0.9198 | met on the schematic |
+| Eye height, 14 uA, mismatch | at least 300 | 522.6 | mV | tt ipp=14u sample 1 | 522.6 | 594.27 | met on the schematic |
+| Eye width, 14 uA, mismatch | at least 0.6 | 0.8483 | UI | tt ipp=14u sample 3 | 0.8483 | 0.9006 | met on the schematic |
+| Pulse-width distortion, 1.4 mA | at most 0.1 | 0.0534 | UI | ff_hot ipp=1.4m | 0.0018 | 0.0534 | met on the schematic |
+| Input-referred noise to 1 GHz, maximum gain, .noise estimate | at most 1 | 0.48331 | uA | ss_hot | 0.41341 | 0.48331 | met on the schematic |
+| SignalDetect level at 4 uA, fraction of VDD | at most 0.1 | 5.5119e-05 |  | ff_hot ipp=4u | 9.3469e-09 | 5.5119e-05 | met on the schematic |
+| SignalDetect level at 14 uA, fraction of VDD | at least 0.9 | 1 |  | tt ipp=14u | 1 | 1 | met on the schematic |
+| SignalDetect level at 4 uA, mismatch | at most 0.1 | 9.8999e-08 |  | tt ipp=4u sample 1 | 5.8695e-08 | 9.8999e-08 | met on the schematic |
+| SignalDetect level at 14 uA, mismatch | at least 0.9 | 1 |  | tt ipp=14u sample 2 | 1 | 1 | met on the schematic |
+| Bias currents within 5% of final after power-down release, dark | at most 2 | 0.1069 | us | ss_hot | 0.082 | 0.1069 | met on the schematic |
+| Offset loop within 5 mV of final after power-down release, dark | at most 2 | 0.7561 | us | ss_hot | 0.6444 | 0.7561 | met on the schematic |
+| Supply power while receiving, typical | at most 60 | 50.465 | mW | tt ipp=1.4m | 50.465 | 50.465 | met on the schematic |
+| Power-down supply current at 105 C, dark | at most 10 | 2.4057 | uA | ff_hot temp=105 | 0.45748 | 2.4057 | met on the schematic |
+| Transimpedance peaking, gain control idle and fully on | at most 2 | 0.37122 | dB | ss_cold idc=1.6m | -0.01107 | 0.37122 | met on the schematic |
+| Gain-control voltage overshoot as data starts, 1.4 mA | at most 25 | 16.209 | % | ss_cold ipp=1.4m | 5.286 | 16.209 | met on the schematic |
+| Offset-loop overshoot on an input offset step | at most 25 | 0.78826 | % | ss_cold | 0.26373 | 0.78826 | met on the schematic |
+| Bias reference within 5% of final after the supply ramp | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Supply current after the supply ramp | at least 6 | 18.977 | mA | ss_cold | 18.977 | 39.163 | met on the schematic |
+| Model transimpedance against transistors at 14, 140 and 1400 uA | at most 1.5 |  | dB |  |  |  | not measured |
+| Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
+| Sequencer worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| Eye height, 1.6 mA | at least 300 | 453 | mV | ss_cold ipp=1.6m | 453 | 683.89 | met on the schematic (stretch) |
+| Eye width, 1.6 mA | at least 0.6 | 0.5048 | UI | ss_cold ipp=1.6m | 0.5048 | 0.8429 | missed on the schematic (stretch) |
+| Eye height, 14 uA, 125 C | at least 300 | 465.86 | mV | ss_cold ipp=14u temp=125 | 465.86 | 685.84 | met on the schematic (stretch) |
+| Eye width, 14 uA, 125 C | at least 0.6 | 0.9013 | UI | tt ipp=14u temp=125 | 0.9013 | 0.9201 | met on the schematic (stretch) |
+| Limiter stage gain, loaded by a stage | at least 3 | 2.5158 |  | ss_cold | 2.5158 | 2.8546 | missed on the schematic |
+| Limiter stage bandwidth, loaded by a stage | at least 3.5 | 2.7849 | GHz | ss_hot | 2.7849 | 4.5607 | missed on the schematic |
+| Limiter 3 bandwidth, loaded by the CML predriver | at least 3.5 | 3.9473 | GHz | ss_hot | 3.9473 | 6.6076 | met on the schematic |
+| SignalDetect assert level, rising ramp | at least 4, at most 14 |  | uA |  |  |  | not measured |
+| Input excursion beyond the supply, 1.6 mA through power-down | at most 0 | 0 | mV | ss_cold | 0 | 0 | met on the schematic |
+
+![Eye at 14 uA, tt](doc/eye_tt_14u.png)
+
+## 4 Project folders
 
 | Folder | Contents |
 |---|---|
@@ -60,7 +107,7 @@ RESULTS_TABLE
 | tests/ | pytest tests of the scripts, planted faults and their cases |
 | doc/ | design review and design failures |
 
-## 4 Tools
+## 5 Tools
 
 The project needs ngspice 45, Yosys with read_slang, Python 3 with numpy and
 pytest, GNU make, and the sky130A kit under PDK_ROOT. It also needs signoff,
