@@ -126,3 +126,43 @@ first hand runs had left at typical.
        the AGC device. The reviewer swept tia_ac over ten DC inputs from 0 to
        1.6 mA at the four corners and found 1.33 dB of peaking at most.
      - stability_tia 0.37 dB at most (run A)
+
+3 First checks
+==============
+
+The first checks that the review asked for were run once each, with the
+results below. Run B is an operating point at ss, 1.62 V and -40 C with high
+resistors and capacitors, in the dark, made from the tia_ac deck of
+`signoff sim signoff/magelin.toml tia_ac --corner ss_cold --schematic` with the
+devices' voltages printed. Run C is `signoff sim signoff/magelin.toml noise
+--corner tt` in a copy of the project with the planted fault applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Check
+     - Result
+   * - Headroom on vo's path at ss, 1.62 V and -40 C
+     - Every device is saturated (run B). vo sits at 1.42 V. The bleed has the
+       least margin, 0.194 V across it against a Vdsat of 0.184 V. T1 carries
+       0.56 mA against the plan's 1.5 mA, since the bleed and the load share
+       only 0.2 V, and this sets the dark bandwidth to vo at 0.40 GHz. The
+       follower's sink has 0.63 V against 0.07 V, the converter's tail 0.54 V
+       against 0.09 V.
+   * - Eye at ss and -40 C, 14 uA, with the CML tail and the follower's sink
+     - 452 mV and 0.91 UI with no bit error; CML tail 9.0 mA (run A); follower
+       sink 3.09 mA in the dark (run B).
+   * - Eye at ss and 105 C, 1.4 mA, with v(ref) minus the window mean of vo
+     - -2.1 mV, pulse-width distortion 0.002 UI (run A).
+   * - sd at ff and 105 C, 14 uA, and at ss and -40 C, 4 uA
+     - Level 1.0 and 9.3e-9 of VDD (run A).
+   * - la_ac at tt and at ss and 105 C
+     - Gain 2.66 and 2.85, bandwidth 3.60 GHz and 2.78 GHz, both short of the
+       plan's 3 at 3.5 GHz and listed as open items (run A).
+   * - pd_light at ff and 105 C
+     - iin peaks at 1.19 V against 1.98 V (run A).
+   * - The planted fault
+     - In run A the patch no longer applied to the amplifier and the fault
+       check stopped with an error. With the patch made again, the noise row
+       reads 5.30 uA against its 1 uA limit at tt (run C).
