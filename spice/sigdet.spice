@@ -37,14 +37,14 @@ XMS8  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2    ad
 * max follower
 * The follower drains are opened in power-down. sig_avg is grounded there and
 * the followers would otherwise source current into it.
-XMS9  sig_drn  enb      vdd      vdd sky130_fd_pr__pfet_01v8    w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58     $ under 10 mV drop at 12.5 uA
+XMS9  sig_drn  enb      vdd      vdd sky130_fd_pr__pfet_01v8    w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58     $ 10 mV drop at 12.5 uA
 XMS10 sig_drn  sig_on   sig_src  vss sky130_fd_pr__nfet_01v8    w=6    l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ area for offset, light load on sig_on
 XMS11 sig_drn  sig_op   sig_src  vss sky130_fd_pr__nfet_01v8    w=6    l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ matched to XMS10
 XRS3  sig_src  sig_rect vss          sky130_fd_pr__res_high_po  w=1    l=36                                          $ 12 kohm, 0.15 V shift for comparator headroom
 XMS12 sig_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58     $ 12.5 uA unit
 
 * averaging filter
-XRF   sig_rect sig_avg  vss          sky130_fd_pr__res_high_po  w=0.35 l=46                                          $ 47 kohm, 90 ns with XCF
+XRF   sig_rect sig_avg  vss          sky130_fd_pr__res_high_po  w=0.35 l=46                                          $ 47 kohm, 90 ns with XCF and XRS3
 XCF   sig_avg  vss                   sky130_fd_pr__cap_mim_m3_1 w=27   l=27                                          $ 1.5 pF
 
 * ------------------------------------------------------------------------------

@@ -46,13 +46,12 @@ The macro rx_top has the ports below.
 
 ## 3 Results
 
-The table below is spec/table.md of run A, `signoff run signoff/magelin.toml` on
-commit 2419ced (21 min 55 s on 8 cores). Every figure comes from the schematic
-netlists, since no block is drawn yet. Rows that are missed or not measured stand
-in signoff/pending with their reasons. The SignalDetect assert row was not
-measured in run A, since its bench voided on a release that fell outside the
-run; the bench has since been lengthened. The eye at 14 uA at the typical corner
-is below, drawn by the make sim run of 2026-12-21 at 19:44 UTC.
+The table below is spec/table.md of run D, `bash .ci/run` in a fresh clone of
+commit f6c15be, whose `make test` ran `signoff run signoff/magelin.toml` whole.
+Every figure comes from the schematic netlists, since no block is drawn yet.
+Rows that are missed or not measured stand in signoff/pending with their
+reasons, and the last line of run D was SIGNOFF OPEN. The eye at 14 uA at the
+typical corner is below, drawn by the make sim run of 2026-12-21 at 19:44 UTC.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,8 +89,15 @@ is below, drawn by the make sim run of 2026-12-21 at 19:44 UTC.
 | Limiter stage gain, loaded by a stage | at least 3 | 2.5158 |  | ss_cold | 2.5158 | 2.8546 | missed on the schematic |
 | Limiter stage bandwidth, loaded by a stage | at least 3.5 | 2.7849 | GHz | ss_hot | 2.7849 | 4.5607 | missed on the schematic |
 | Limiter 3 bandwidth, loaded by the CML predriver | at least 3.5 | 3.9473 | GHz | ss_hot | 3.9473 | 6.6076 | met on the schematic |
-| SignalDetect assert level, rising ramp | at least 4, at most 14 |  | uA |  |  |  | not measured |
+| SignalDetect assert level, rising ramp | at least 4, at most 14 | 13.204 | uA | ss_cold | 7.8837 | 13.204 | met on the schematic |
 | Input excursion beyond the supply, 1.6 mA through power-down | at most 0 | 0 | mV | ss_cold | 0 | 0 | met on the schematic |
+
+Run D took 19 min 55 s on 8 cores for the whole of .ci/run and 128 CPU minutes,
+one thread for each ngspice run. Its longest runs were sd_ramp (5.3 min at each
+of tt, ss and 105 C, and ff and 105 C), pd_light at ss and -40 C (4.5 min) and
+the eye at 1.4 mA and 140 uA (4.2 min to 4.5 min each). These are wall times of
+single runs while eight ran at once, read from the run folders, and they are a
+record, not a timed test.
 
 ![Eye at 14 uA, tt](doc/eye_tt_14u.png)
 
