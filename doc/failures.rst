@@ -172,3 +172,23 @@ units are now 1.33 kohm in place of 2 kohm, which puts assert near 88 mV pp,
 between the 4 uA and 14 uA levels at every corner (sd, signoff sim, all
 corners: 13 mV to 32 mV under the threshold at 4 uA, 38 mV to 80 mV over it at
 14 uA).
+
+19. Planted fault stopped applying
+==================================
+
+The pedestal fault was written as a patch against the amplifier before the
+pedestal moved to the swing current. Once that line changed, the patch no
+longer applied, and the fault check of run A stopped with an error in place of
+a catch. The patch was made again against the present amplifier, and the
+noise row then read 5.30 uA against 1 uA in the patched copy.
+
+20. SignalDetect ramp voided at ss and 105 C
+============================================
+
+The ramp bench ended 0.1 us after the light did. At ss and 105 C the detector
+released only 0.42 us after the light was gone, because the converter
+reference's step as the mean falls reads as signal, so the release measure
+found nothing and the run was voided with the figures that rested on it. The
+ramp now rises over 2 us, falls over 1 us and stays dark for 0.5 us, and the
+hysteresis, a quotient that the late release made meaningless, is no longer
+computed.
