@@ -76,7 +76,7 @@ The plan's seven serious faults are listed below.
      - Misses the 30-minute aim
      - Short eye runs at 14 uA, circuit faults on short benches, and a budget
        of 200 CPU minutes.
-     - run A took 21 min 55 s on 8 cores and 130 CPU minutes; run D, the whole of .ci/run in a fresh clone of commit f6c15be, took 19 min 55 s and 128 CPU minutes
+     - run A took 21 min 55 s on 8 cores and 130 CPU minutes; run D, the whole of .ci/run in a fresh clone of commit f6c15be, took 19 min 55 s and 128 CPU minutes, and run E 16 min 28 s and 119 CPU minutes
 
 2 Changes made during the first cut
 ===================================

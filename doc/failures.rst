@@ -180,7 +180,8 @@ The pedestal fault was written as a patch against the amplifier before the
 pedestal moved to the swing current. Once that line changed, the patch no
 longer applied, and the fault check of run A stopped with an error in place of
 a catch. The patch was made again against the present amplifier, and the
-noise row then read 5.30 uA against 1 uA in the patched copy.
+noise row then read 5.30 uA against 1 uA in the patched copy (run C of the
+design review), and run E caught the fault.
 
 20. SignalDetect ramp voided at ss and 105 C
 ============================================
