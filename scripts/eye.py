@@ -119,17 +119,15 @@ def zero_crossings(time, value):
     return crossing, rising
 
 
-def eye_width(crossings, ui, origin):
+def crossing_phase(crossings, ui, origin):
     if crossings.size == 0:
         raise MeasureFailure("vdiff has no zero crossing in the eye window")
     angle = 2.0 * math.pi * np.mod(crossings - origin, ui) / ui
     centre = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
-    offset = np.mod(angle - centre + math.pi, 2.0 * math.pi) - math.pi
-    spread = (offset.max() - offset.min()) / (2.0 * math.pi)
-    return 1.0 - spread, (centre / (2.0 * math.pi)) % 1.0 * ui
+    return (centre / (2.0 * math.pi)) % 1.0 * ui
 
 
-def nearest(times, target, reach):
+def nearest_index(times, target, reach):
     if times.size == 0:
         return None
     index = int(np.searchsorted(times, target))
@@ -137,19 +135,53 @@ def nearest(times, target, reach):
     for candidate in (index - 1, index):
         if 0 <= candidate < times.size:
             gap = abs(times[candidate] - target)
-            if gap <= reach and (best is None or gap < abs(best - target)):
-                best = times[candidate]
+            if gap < reach and (best is None or gap < abs(times[best] - target)):
+                best = candidate
     return best
 
 
-def pulse_width_distortion(bits, samples, crossings, rising, ui, reference):
-    rise_times = np.sort(crossings[rising])
-    fall_times = np.sort(crossings[~rising])
+def pair_edges(bits, samples, crossings, rising, ui, grid):
+    # Crossings of one direction lie at least 2 UI apart, so each transition
+    # takes the nearest crossing of its own direction within 1 UI of its grid
+    # point, and an edge up to 1 UI late or early keeps its own transition.
+    boundary = samples - ui / 2
+    expected = grid + np.round((boundary - grid) / ui) * ui
+    paired = np.full(bits.size, np.nan)
+    taken = np.zeros(crossings.size, dtype=bool)
+    for direction in (True, False):
+        own = np.flatnonzero(rising == direction)
+        times = crossings[own]
+        for index in range(1, bits.size):
+            if bits[index] == bits[index - 1] or bits[index] != direction:
+                continue
+            found = nearest_index(times, expected[index], ui)
+            if found is not None and not taken[own[found]]:
+                paired[index] = times[found]
+                taken[own[found]] = True
+    return expected, paired, taken
 
-    # Nominal edges sit on the mean crossing phase, which falls between each
-    # pair of samples even when the best phase is far from the eye centre.
-    edges = samples - np.mod(samples - reference, ui)
 
+def eye_width(bits, samples, expected, paired, crossings, taken, ui):
+    transition = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    if transition.size == 0:
+        raise MeasureFailure("the eye window holds no transition")
+    if np.isnan(paired[transition]).any():
+        # a sent transition with no crossing of its own: the eye is shut
+        return 0.0
+
+    deviation = list(paired[transition] - expected[transition])
+
+    # A crossing between the samples that no transition owns (a glitch or
+    # ringing) counts against the nearest boundary.
+    stray = crossings[~taken & (crossings > samples[0]) & (crossings < samples[-1])]
+    for time in stray:
+        deviation.append(time - expected[int(np.argmin(np.abs(expected - time)))])
+
+    deviation = np.array(deviation)
+    return max(1.0 - (deviation.max() - deviation.min()) / ui, 0.0)
+
+
+def pulse_width_distortion(bits, paired, ui):
     errors = []
     index = 1
     while index < bits.size - 1:
@@ -159,10 +191,8 @@ def pulse_width_distortion(bits, samples, crossings, rising, ui, reference):
                 end += 1
             if end == bits.size:
                 break
-            rise = nearest(rise_times, edges[index], ui / 2)
-            fall = nearest(fall_times, edges[end], ui / 2)
-            if rise is not None and fall is not None:
-                errors.append((fall - rise) - (end - index) * ui)
+            if not (np.isnan(paired[index]) or np.isnan(paired[end])):
+                errors.append((paired[end] - paired[index]) - (end - index) * ui)
             index = end
         index += 1
 
@@ -241,21 +271,23 @@ def measure(table, ui=UI_DEFAULT):
     best = pick_best(errors, heights)
     crossings, rising = zero_crossings(time, vdiff)
     inside = (crossings >= window_start) & (crossings <= window_end)
-    crossings, rising = crossings[inside], rising[inside]
-    width, crossing_phase = eye_width(crossings, ui, data_start)
+    phase = crossing_phase(crossings[inside], ui, data_start)
+    expected, paired, taken = pair_edges(bits[best], sample_times[best],
+                                         crossings, rising, ui,
+                                         data_start + phase)
+    width = eye_width(bits[best], sample_times[best], expected, paired,
+                      crossings, taken, ui)
 
     return EyeResult(
         height_mv=float(heights[best]) * 1e3,
         width_ui=width,
-        pwd_ui=pulse_width_distortion(bits[best], sample_times[best],
-                                      crossings, rising, ui,
-                                      data_start + crossing_phase),
+        pwd_ui=pulse_width_distortion(bits[best], paired, ui),
         bit_errors=int(errors[best]),
         agc_overshoot_pct=agc_overshoot(time, table["vagc"], data_start),
         ui=ui,
         data_start=data_start,
         delay=float(delays[best]),
-        crossing_phase=crossing_phase,
+        crossing_phase=phase,
         window_start=window_start,
         window_end=window_end,
         samples=sample_times[best],

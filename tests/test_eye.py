@@ -190,6 +190,34 @@ def test_pwd_late_falling_edges():
     assert result.width_ui == pytest.approx(1.0 - late / UI, abs=0.002)
 
 
+def test_pwd_rising_edges_late_beyond_half_a_ui():
+    late = 0.6 * UI
+
+    def rising_late(index, rising):
+        return late if rising else 0.0
+
+    result = eye.measure(make_eye(shift=rising_late))
+    assert result.pwd_ui == pytest.approx(0.6, abs=0.002)
+    assert result.width_ui == pytest.approx(0.4, abs=0.002)
+
+
+@pytest.mark.parametrize("shift", [0.7 * UI, -0.65 * UI])
+def test_one_edge_beyond_half_a_ui_keeps_its_transition(shift):
+    # One edge far from its boundary must count at its full distance, not
+    # folded into the next UI.
+    levels = sent_levels()
+    window = window_bits()
+    target = next(index for index in window[100:]
+                  if levels[index] != levels[index - 1]
+                  and levels[index] == levels[index + 1])
+
+    def one_edge(index, rising):
+        return shift if index == target else 0.0
+
+    result = eye.measure(make_eye(levels=levels, shift=one_edge))
+    assert result.width_ui == pytest.approx(1.0 - abs(shift) / UI, abs=0.002)
+
+
 # ------------------------------------------------------------------------------
 # Bit errors and polarity
 # ------------------------------------------------------------------------------
@@ -358,10 +386,6 @@ def test_bad_input_fails(tmp_path, case):
 # Eye plot
 # ------------------------------------------------------------------------------
 def test_eye_plot_writes_png(tmp_path):
-    try:
-        import matplotlib  # noqa: F401
-    except ImportError:
-        pytest.skip("matplotlib is not importable, so no eye plot can be drawn")
     data = write_table(tmp_path / "eye.dat", make_eye())
     image = tmp_path / "eye.png"
     done = subprocess.run([sys.executable, str(SCRIPTS / "eye_plot.py"),
