@@ -14,10 +14,13 @@ include make/sequencer.mk
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: sequencer benches/prbs7.inc
+build: sequencer benches/prbs7.inc benches/density.inc
 
 benches/prbs7.inc: scripts/prbs7_pwl.py
 	$(PYTHON) scripts/prbs7_pwl.py $@
+
+benches/density.inc: scripts/density_pwl.py scripts/prbs7_pwl.py
+	$(PYTHON) scripts/density_pwl.py $@
 
 # ------------------------------------------------------------------------------
 # Eye at the typical corner, 14 uA

@@ -234,7 +234,7 @@ def pick_best(errors, heights):
     return int(longest[(len(longest) - 1) // 2])
 
 
-def measure(table, ui=UI_DEFAULT):
+def measure(table, ui=UI_DEFAULT, window_bits=WINDOW_BITS):
     time, vdiff = table["time"], table["vdiff"]
     t_end = float(time[-1])
     data_start = find_data_start(time, table["pat"])
@@ -242,7 +242,7 @@ def measure(table, ui=UI_DEFAULT):
     step = ui / PHASE_STEPS
     steps = int(math.ceil((MAX_LATENCY + ui) / step))
     delays = (np.arange(steps + 1) * step) - ui / 2
-    needed = (WINDOW_BITS + 0.5) * ui + delays[-1]
+    needed = (window_bits + 0.5) * ui + delays[-1]
     if t_end - data_start < needed:
         raise MeasureFailure(f"run too short: the eye window needs "
                             f"{needed * 1e9:.2f} ns after the data start, "
@@ -251,9 +251,9 @@ def measure(table, ui=UI_DEFAULT):
     # The window stops half a UI before the run does, so that the sent bit of
     # every sample lies inside the run even at the earliest phase.
     window_end = t_end - ui / 2
-    window_start = window_end - WINDOW_BITS * ui
+    window_start = window_end - window_bits * ui
     first = np.ceil((window_start - data_start - delays) / ui - 0.5 - 1e-9)
-    index = first.astype(int)[:, None] + np.arange(WINDOW_BITS)[None, :]
+    index = first.astype(int)[:, None] + np.arange(window_bits)[None, :]
     centres = data_start + (np.arange(index.max() + 1) + 0.5) * ui
     sent = np.interp(centres, time, table["pat"]) > 0.5
 
@@ -312,12 +312,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Eye figures from eye.dat")
     parser.add_argument("path")
     parser.add_argument("--ui", type=float, default=UI_DEFAULT)
+    parser.add_argument("--window-bits", type=int, default=WINDOW_BITS)
     args = parser.parse_args(argv)
 
     try:
         if not args.ui > 0:
             raise MeasureFailure(f"--ui must be positive, got {args.ui}")
-        result = measure(read_table(args.path), args.ui)
+        if args.window_bits < 2:
+            raise MeasureFailure(f"--window-bits must be 2 or more, got {args.window_bits}")
+        result = measure(read_table(args.path), args.ui, args.window_bits)
     except MeasureFailure as exc:
         print(f"eye.py: {exc}", file=sys.stderr)
         return 1

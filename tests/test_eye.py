@@ -335,6 +335,28 @@ def test_ui_option(tmp_path):
     assert float(values["width_ui"]) == pytest.approx(1.0, abs=0.002)
 
 
+def test_window_bits_option(tmp_path):
+    # one flipped bit 265 bits before the end lies outside the default window
+    levels = sent_levels()
+    levels[BIT_COUNT - 265] = -levels[BIT_COUNT - 265]
+    path = write_table(tmp_path / "eye.dat", make_eye(levels=levels))
+    counts = {}
+    for bits in ("254", "270"):
+        done = run_script(str(path), "--window-bits", bits)
+        assert done.returncode == 0, done.stderr
+        values = dict(line.split(" = ") for line in done.stdout.splitlines())
+        counts[bits] = int(values["bit_errors"])
+    assert counts == {"254": 0, "270": 1}
+
+
+@pytest.mark.parametrize("bits", ["1", "0", "-5", "many"])
+def test_bad_window_bits_fail(tmp_path, bits):
+    path = write_table(tmp_path / "eye.dat", make_eye())
+    done = run_script(str(path), "--window-bits", bits)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
 def garble(path, row, text):
     lines = path.read_text().splitlines()
     fields = lines[row].split()
