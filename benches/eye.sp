@@ -9,6 +9,10 @@ Magelin eye bench
 .param vdd=1.8
 .param ipp=14u
 .param tstop={ipp > 100u ? 1.5u : 0.6u}
+.csparam tstop={tstop}
+.param osp0=0
+.param osn0=0
+.csparam ipp={ipp}
 
 * ------------------------------------------------------------------------------
 * Supply and controls
@@ -41,13 +45,63 @@ csd   sd_raw 0 5f
 * ------------------------------------------------------------------------------
 bpw   pw    0 v=-v(vdd)*i(vdd)*1000
 
-.tran 10p {tstop} 0 20p
+* ------------------------------------------------------------------------------
+* Offset loop preset
+* ------------------------------------------------------------------------------
+* The offset capacitors start where the loop settles with data. Its time
+* constant with limited data is several us, so from the no-swing operating
+* point a short run would judge an unsettled loop. Two 0.35 us runs with the
+* capacitors held at a trial value give the mean limiter 3 output there, and
+* a secant step solves for the value that the low-pass would hold. At 140 uA
+* and above the capacitors start at the operating point.
+.ic v(xcore.osp)={osp0} v(xcore.osn)={osn0}
 .save v(farp) v(farn) v(pat) v(xcore.vagc) v(pw) v(vdd) v(outp) v(outn) v(xcore.vo) v(xcore.xs2d.vref)
++ v(xcore.l3p) v(xcore.l3n) v(xcore.osp) v(xcore.osn)
 
 * the power measure stays in .control, since a .meas card beside a .control
 * run makes ngspice simulate twice
 .control
-run
+op
+let trial_p = v(xcore.osp)
+let trial_n = v(xcore.osn)
+set preset_p = "$&trial_p"
+set preset_n = "$&trial_n"
+
+if ipp < 100u
+  set index = 1
+  repeat 2
+    alterparam osp0 = $preset_p
+    alterparam osn0 = $preset_n
+    reset
+    tran 10p 0.35u 0 50p
+    meas tran mean_p avg v(xcore.l3p) from=0.1468u to=0.35u
+    meas tran mean_n avg v(xcore.l3n) from=0.1468u to=0.35u
+    let trial = $preset_p - $preset_n
+    let residual = (mean_p - mean_n) - trial
+    set trial_$index = "$&trial"
+    set residual_$index = "$&residual"
+    let common = (mean_p + mean_n) / 2
+    let next = trial + residual
+    if $index = 2
+      let slope = $residual_2 - $residual_1
+      let usable = abs(slope) gt 1u
+      let next = $trial_2 - usable * $residual_2 * ($trial_2 - $trial_1) / (slope + 1 - usable)
+    end
+    let next_p = common + next / 2
+    let next_n = common - next / 2
+    set preset_p = "$&next_p"
+    set preset_n = "$&next_n"
+    set index = 2
+  end
+  let preset_mv = ($preset_p - $preset_n) * 1e3
+  let first_residual_mv = $residual_1 * 1e3
+  print preset_mv first_residual_mv
+end
+
+alterparam osp0 = $preset_p
+alterparam osn0 = $preset_n
+reset
+tran 10p $&tstop 0 20p
 let window_end = time[length(time)-1]
 let window_begin = window_end - 203.2e-9
 meas tran power_mw avg v(pw) from=$&window_begin to=$&window_end

@@ -7,7 +7,7 @@ Magelin wake-up bench
 
 .param vdd=1.8
 .param release=200n
-.param tstop=3.5u
+.param tstop=9.3u
 .csparam release={release}
 
 * ------------------------------------------------------------------------------
@@ -20,8 +20,11 @@ vdrv  vdrv  0 {vdd}
 * ------------------------------------------------------------------------------
 * Clock and power-down
 * ------------------------------------------------------------------------------
-* the release falls while clk is low, 5 ns before a rising edge
-vclk  clks  0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* The release falls while clk is low, 5 ns before a rising edge. The clock
+* stops at 3 us, after qualification, so that the long settling tail runs
+* with a coarse step; nothing the rows judge needs it there.
+vclkr clkr  0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+bclk  clks  0 v=v(clkr) * (time < 3u)
 vpd   pds   0 pulse({vdd} 0 {release} 100p 100p 1 2)
 xbclk clks  0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 xbpd  pds   0 0 vdrv vdrv pd  sky130_fd_sc_hd__buf_2
@@ -46,38 +49,46 @@ csd   sd    0 10f
 * ------------------------------------------------------------------------------
 * Settling after release
 * ------------------------------------------------------------------------------
+* The offset capacitors start 80 mV apart, as an input offset would leave
+* them, so the fast mode has a real step to acquire. The run lasts five
+* normal-mode time constants (1.6 us at typical) after fast falls at 1.22 us,
+* so that the end value is the settled one.
+.ic v(xtop.xcore.osp)={vdd} v(xtop.xcore.osn)={vdd - 0.08}
 .tran 0.1n {tstop} 0 1n
-.save i(vdd) v(xtop.xcore.osp) v(xtop.xcore.osn)
+.save v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.osp) v(xtop.xcore.osn)
 
 .control
 run
-linearize i(vdd) v(xtop.xcore.osp) v(xtop.xcore.osn)
+linearize v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.osp) v(xtop.xcore.osn)
 let step = time[1] - time[0]
 let points = length(time)
-let span = floor(20n / step + 0.5)
 let tail = floor(100n / step + 0.5)
+let late = time gt release
 
-* Bias current: the whole receiver's supply current, far-end loads included,
-* as a running mean over one 20 ns clock period centred on each point, so the
-* sequencer's clock-edge spikes cancel.
-let charge = integ(-i(vdd))
-let ibias = (charge[span, points - 1] - charge[0, points - 1 - span]) / (span * step)
-let tbias = (time[span, points - 1] + time[0, points - 1 - span]) / 2
-let ibias_final = (charge[points - 1] - charge[points - 1 - tail]) / (tail * step)
-let ibias_out = abs(ibias - ibias_final) gt 0.05 * abs(ibias_final)
-let ibias_late = tbias gt release
-let bias_settle_us = vecmax(ibias_out * ibias_late * abs(tbias - release)) * 1e6
+* constant-gm and swing references, each within 5% of its end value
+let worst = 0
+foreach node xtop.xcore.xbias.nrs xtop.xcore.xbias.nrep
+  let level = v($node)
+  let level_sum = integ(level)
+  let level_end = (level_sum[points - 1] - level_sum[points - 1 - tail]) / (tail * step)
+  let outside = abs(level - level_end) gt 0.05 * abs(level_end)
+  let candidate = vecmax(outside * late * abs(time - release))
+  let worst = worst + (candidate - worst) * (candidate gt worst)
+end
+let bias_settle_us = worst * 1e6
 
-* Offset loop output
+* offset loop output within 5 mV of its end value
 let offset = v(xtop.xcore.osp) - v(xtop.xcore.osn)
 let offset_sum = integ(offset)
-let offset_final = (offset_sum[points - 1] - offset_sum[points - 1 - tail]) / (tail * step)
-let offset_out = abs(offset - offset_final) gt 5m
-let offset_late = time gt release
-let offset_settle_us = vecmax(offset_out * offset_late * abs(time - release)) * 1e6
+let offset_end = (offset_sum[points - 1] - offset_sum[points - 1 - tail]) / (tail * step)
+let offset_out = abs(offset - offset_end) gt 5m
+let offset_settle_us = vecmax(offset_out * late * abs(time - release)) * 1e6
+meas tran offset_start find offset at=release
+let offset_step_mv = (offset_start - offset_end) * 1e3
 
 print bias_settle_us
 print offset_settle_us
+print offset_step_mv
 .endc
 
 .end
