@@ -50,7 +50,7 @@ bpw   pw    0 v=-v(vdd)*i(vdd)*1000
 * ------------------------------------------------------------------------------
 * The offset capacitors start where the loop settles with data. Its time
 * constant with limited data is several us, so from the no-swing operating
-* point a short run would judge an unsettled loop. Two 0.35 us runs with the
+* point a short run would judge an unsettled loop. Two 0.25 us runs with the
 * capacitors held at a trial value give the mean limiter 3 output there, and
 * a secant step solves for the value that the low-pass would hold. At 140 uA
 * and above the capacitors start at the operating point.
@@ -73,9 +73,9 @@ if ipp < 100u
     alterparam osp0 = $preset_p
     alterparam osn0 = $preset_n
     reset
-    tran 10p 0.35u 0 50p
-    meas tran mean_p avg v(xcore.l3p) from=0.1468u to=0.35u
-    meas tran mean_n avg v(xcore.l3n) from=0.1468u to=0.35u
+    tran 10p 0.25u 0 50p
+    meas tran mean_p avg v(xcore.l3p) from=0.1484u to=0.25u
+    meas tran mean_n avg v(xcore.l3n) from=0.1484u to=0.25u
     let trial = $preset_p - $preset_n
     let residual = (mean_p - mean_n) - trial
     set trial_$index = "$&trial"

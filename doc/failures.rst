@@ -114,9 +114,9 @@ another 2 uA. The header is now 400 um at L = 0.5 um, and the same run gives
 With 0.8 mA to 1.6 mA of light at wake-up, the input clamp opened before the
 bias and the gain control were up, and iin rose to 2.68 V for about 25 ns
 (tia and agcdet with the bias block, tt). A PMOS clamp from iin to ground,
-with its gate at VDD/4, now holds iin to 1.58 V at tt and 1.46 V at ff,
+with its gate then at VDD/4, held iin to 1.58 V at tt and 1.46 V at ff,
 1.98 V and 105 C. It stays off below about 1.1 V, above the highest input level
-in regulation.
+in regulation. Its gate divider was later moved to VDD/5 (item 16).
 
 13. Pedestal followed the constant-gm current
 =============================================
