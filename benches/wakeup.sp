@@ -55,11 +55,12 @@ csd   sd    0 10f
 * so that the end value is the settled one.
 .ic v(xtop.xcore.osp)={vdd} v(xtop.xcore.osn)={vdd - 0.08}
 .tran 0.1n {tstop} 0 1n
-.save v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.osp) v(xtop.xcore.osn)
+.save v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.xbias.ndiv)
++ v(xtop.xcore.osp) v(xtop.xcore.osn)
 
 .control
 run
-linearize v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.osp) v(xtop.xcore.osn)
+linearize v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.xbias.ndiv) v(xtop.xcore.osp) v(xtop.xcore.osn)
 let step = time[1] - time[0]
 let points = length(time)
 let tail = floor(100n / step + 0.5)
@@ -75,6 +76,12 @@ foreach node xtop.xcore.xbias.nrs xtop.xcore.xbias.nrep
   let candidate = vecmax(outside * late * abs(time - release))
   let worst = worst + (candidate - worst) * (candidate gt worst)
 end
+* The swing replica must also sit within 5% of its divider tap, the value
+* that its loop regulates to, so a reference that never starts fails.
+let target = v(xtop.xcore.xbias.ndiv)
+let outside = abs(v(xtop.xcore.xbias.nrep) - target) gt 0.05 * abs(target)
+let candidate = vecmax(outside * late * abs(time - release))
+let worst = worst + (candidate - worst) * (candidate gt worst)
 let bias_settle_us = worst * 1e6
 
 * offset loop output within 5 mV of its end value
