@@ -10,6 +10,7 @@ CONFIG := signoff/magelin.toml
 all: build
 
 include make/sequencer.mk
+include make/sd.mk
 
 # ------------------------------------------------------------------------------
 # Build

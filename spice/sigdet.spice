@@ -43,20 +43,23 @@ xms11 sig_drn  sig_op   sig_src  vss sky130_fd_pr__nfet_01v8    w=6    l=0.3  ad
 xrs3  sig_src  sig_rect vss          sky130_fd_pr__res_high_po  w=1    l=36
 xms12 sig_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* averaging filter
+* averaging filter, near 50 ns
 xrf   sig_rect sig_avg  vss          sky130_fd_pr__res_high_po  w=0.35 l=46
-xcf   sig_avg  vss                   sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+xcf   sig_avg  vss                   sky130_fd_pr__cap_mim_m3_1 w=19   l=19
 
 * ------------------------------------------------------------------------------
 * Threshold divider
 * ------------------------------------------------------------------------------
-* Tap a sets the assert level (3 units below refp) and tap b the release
-* level (2 units). Both are fractions of VDD.
-xrd1  vdd      refp     vss          sky130_fd_pr__res_high_po  w=1    l=61
+* Tap a sets the assert level (6 units below refp) and tap b the release
+* level (5 units). Both are fractions of VDD.
+xrd1  vdd      refp     vss          sky130_fd_pr__res_high_po  w=1    l=118
 xrd2  refp     div1     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd3  div1     tap_b    vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd4  tap_b    tap_a    vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd5  tap_a    div_bot  vss          sky130_fd_pr__res_high_po  w=1    l=438
+xrd3  div1     div2     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
+xrd4  div2     div3     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
+xrd5  div3     div4     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
+xrd6  div4     tap_b    vss          sky130_fd_pr__res_high_po  w=1    l=2.93
+xrd7  tap_b    tap_a    vss          sky130_fd_pr__res_high_po  w=1    l=2.93
+xrd8  tap_a    div_bot  vss          sky130_fd_pr__res_high_po  w=1    l=841
 xmd1  div_bot  en       vss      vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * hysteresis select
@@ -130,11 +133,11 @@ xmc4  cmp_mir  cmp_mir  vss      vss sky130_fd_pr__nfet_01v8    w=8    l=2    ad
 xmc5  cmpo     cmp_mir  vss      vss sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * gain stage
-* xmc6 and xmc7 run at the current density of xmc5, so the stage trips with
-* the input stage balanced and adds no systematic offset.
-xmc6  cmp2     cmpo     vss      vss sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmc7  cmp2     cmpo     vss      vss sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmc8  cmp2     pbias    vdd      vdd sky130_fd_pr__pfet_01v8    w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+* xmc6 is small because cmpo rests near a rail while the signal is far from
+* the threshold and must slew back on a few mV of overdrive. Its trip offset
+* is divided by the gain of the input stage.
+xmc6  cmp2     cmpo     vss      vss sky130_fd_pr__nfet_01v8    w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc7  cmp2     pbias    vdd      vdd sky130_fd_pr__pfet_01v8    w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Output logic
