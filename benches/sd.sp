@@ -20,12 +20,12 @@ Magelin signal-detect bench
 .param t_step=0.8272u
 .param t_end={release * full > 0 ? tstop + 17 * 101.6n : tstop}
 
-* The preset holds the filter 100 mV above its no-swing level, at or above the
+* The preset holds the filter 120 mV above its no-swing level, at or above the
 * level that 14 uA leaves at every corner, and so resolves the comparator
 * asserted. The control section replaces the start value after an operating
 * point.
 .param start=0
-.param preset_step=0.1
+.param preset_step=0.12
 .ic v(xcore.xsd.sig_avg)={start}
 .csparam release={release}
 .csparam full={full}
@@ -61,7 +61,7 @@ csd   sd_raw 0 5f
 * ------------------------------------------------------------------------------
 * Level and margin at the end of the run
 * ------------------------------------------------------------------------------
-.save v(vdd) v(sd_raw) v(xcore.xsd.sig_avg) v(xcore.xsd.ref_rect)
+.save v(vdd) v(sd_raw) v(xcore.xsd.sig_avg) v(xcore.xsd.ref_rect) v(xcore.l1p) v(xcore.l1n)
 
 .control
 op
@@ -82,12 +82,16 @@ meas tran filt_max max v(xcore.xsd.sig_avg) from=$&t_period to=$&t_last
 meas tran filt_min min v(xcore.xsd.sig_avg) from=$&t_period to=$&t_last
 meas tran threshold find v(xcore.xsd.ref_rect) at=$&t_ref
 meas tran ref_end find v(xcore.xsd.ref_rect) at=$&t_last
+let limiter_out = v(xcore.l1p) - v(xcore.l1n)
+meas tran l1_rms rms limiter_out from=$&t_period to=$&t_last
+* margin_mv is positive on the side the run should end on
 let level = sd_end / v(vdd)[0]
 let margin_mv = 1000 * (1 - 2 * release) * (filt_end - threshold)
 let ripple_mv = 1000 * (filt_max - filt_min)
 let signal_mv = 1000 * (filt_end - $no_swing)
 let threshold_mv = 1000 * (threshold - $no_swing)
-print level margin_mv ripple_mv signal_mv threshold_mv
+let l1_rms_mv = 1000 * l1_rms
+print level margin_mv ripple_mv signal_mv threshold_mv l1_rms_mv
 .endc
 
 .end
