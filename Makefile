@@ -11,6 +11,7 @@ all: build
 
 include make/sequencer.mk
 include make/records.mk
+include make/sd.mk
 
 # ------------------------------------------------------------------------------
 # Build
