@@ -94,17 +94,21 @@ xcpw  npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * ------------------------------------------------------------------------------
 * Gain shunt
 * ------------------------------------------------------------------------------
-* 46 ohm on vo above 130 MHz, switched to ground by the AGC voltage. The series
+* 60 ohm on vo above 130 MHz, switched to ground by the AGC voltage. The series
 * capacitor keeps it free of DC current, and it only has to act near the loop's
 * crossover, so the loop's Q holds as Rf falls.
 xcsh  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrsh  nsh  nsw  vss sky130_fd_pr__res_high_po w=26 l=2.4
+xrsh  nsh  nsw  vss sky130_fd_pr__res_high_po w=20 l=2.4
 xmsw  nsw  vsw  vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 * the switch's gate follows a sense device beside the AGC device (gate vagc, source and body
 * on fb), so the gain falls only as Rf does, at every corner
 xmse  nse  vagc fb   fb  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpse nse  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmpsm vsw  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* four times the sense current into the bleed rail, so the bleed is gone once the
+* gain control engages. Strong light turns T1 off between pulses, and a bleed left
+* on drove n1 to VDD and cost 0.24 UI of pulse width at 1.4 mA, ss and -40 C.
+xmpk  nps  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.6 ps=132.6
 xmnd  vsw  vsw  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the switch off against the PMOS leakage at ff and 105 C
 xrlk  vsw  vss  vss sky130_fd_pr__res_high_po w=0.35 l=107
