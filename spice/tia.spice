@@ -38,13 +38,13 @@ xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ------------------------------------------------------------------------------
 * Gain stage T1, T2
 * ------------------------------------------------------------------------------
-* T1 carries the bleed and the load current, 2.2 mA at ss and -40 C and 4 mA at tt
+* T1 carries the bleed and the load current, 2.6 mA in the dark at ss and -40 C
 xt1   n1   iin  vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
 * T2 carries the load current alone
 xt2   vo   vcas n1  vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=123.5 ps=123.5
 * 500 ohm load: gain near 10 keeps the loop's Q under 1 at full gain with vo's pole near 0.9 GHz
 xrl   vdd  vo   vss sky130_fd_pr__res_high_po w=4 l=4.9
-* bleed into the cascode node, 3.6 mA. Fed into vo it sat 10 mV from triode at ss
+* bleed into the cascode node, 3.6 mA at tt. Fed into vo it sat 10 mV from triode at ss
 * and -40 C and left T1 0.56 mA; here its drain has 1.3 V, and vo only carries
 * the load current.
 xmbl  n1   nps  vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=16 ad=83.52 as=83.52 pd=580.6 ps=580.6
