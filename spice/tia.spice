@@ -145,8 +145,12 @@ xwvo  vo   vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwfb  fb   vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwin  iin  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * p-well on fb holding T3, the AGC devices and the sense device (about 330 um2 of
-* devices, 34 um by 16 um with taps), in a deep n-well of 40 um by 22 um on vdd
-xdpw  fb   vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=544 perim=100
+* devices, 34 um by 16 um with taps), in a deep n-well of 40 um by 22 um on vdd.
+* The junction is estimated as a linear capacitor (0.19 pF, its value at ss and
+* 1.2 V of reverse bias), because in a transient the kit's pw2dn diode gives charge
+* currents in steps of tens of uA. Those pumped fb toward VDD while the follower
+* was off at wake-up under light, and the time step collapsed.
+xwpw  fb   vdd  sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xddn  vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=880 perim=124
 
 .ends tia
