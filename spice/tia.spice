@@ -149,8 +149,10 @@ xwin  iin  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * The junction is estimated as a linear capacitor (0.19 pF, its value at ss and
 * 1.2 V of reverse bias), because in a transient the kit's pw2dn diode gives charge
 * currents in steps of tens of uA. Those pumped fb toward VDD while the follower
-* was off at wake-up under light, and the time step collapsed.
+* was off at wake-up under light, and the time step collapsed. The deep n-well to
+* substrate junction (0.11 pF) is a capacitor for the same reason, since its kit
+* diode made the trapezoidal step ring after the supply ramp.
 xwpw  fb   vdd  sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xddn  vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=880 perim=124
+xwdn  vss  vdd  sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 .ends tia
