@@ -107,11 +107,18 @@ let window_begin = window_end - 203.2e-9
 meas tran power_mw avg v(pw) from=$&window_begin to=$&window_end
 
 * CML tail from the DC drop on both outputs, each a nominal 50 ohm on chip beside 50 ohm
-* at the far end, and the converter reference against the mean of vo
+* at the far end
 let tail = (2 * v(vdd) - v(outp) - v(outn)) / 25 * 1000
 meas tran cml_tail_ma avg tail from=$&window_begin to=$&window_end
-let ref_error = (v(xcore.xs2d.vref) - v(xcore.vo)) * 1000
-meas tran ref_offset_mv avg ref_error from=$&window_begin to=$&window_end
+
+* slicing level against the midpoint of vo's top and bottom in the window, as a
+* share of vo's swing there
+meas tran vo_top max v(xcore.vo) from=$&window_begin to=$&window_end
+meas tran vo_bottom min v(xcore.vo) from=$&window_begin to=$&window_end
+meas tran vref_mean avg v(xcore.xs2d.vref) from=$&window_begin to=$&window_end
+let vo_swing_mv = (vo_top - vo_bottom) * 1000
+let slice_error_pct = (vref_mean - (vo_top + vo_bottom) / 2) / (vo_top - vo_bottom) * 100
+print vo_swing_mv slice_error_pct
 let vdiff = v(farp) - v(farn)
 let vagc = v(xcore.vagc)
 set wr_singlescale
