@@ -46,6 +46,12 @@ csd   sd_raw 0 5f
 bpw   pw    0 v=-v(vdd)*i(vdd)*1000
 
 * ------------------------------------------------------------------------------
+* Converter outputs
+* ------------------------------------------------------------------------------
+* the slicing figures show how far the converter is driven towards its limit
+.save v(xcore.s2p) v(xcore.s2n)
+
+* ------------------------------------------------------------------------------
 * Offset loop preset
 * ------------------------------------------------------------------------------
 * The offset capacitors start where the loop settles with data. Its time
@@ -119,6 +125,11 @@ meas tran vref_mean avg v(xcore.xs2d.vref) from=$&window_begin to=$&window_end
 let vo_swing_mv = (vo_top - vo_bottom) * 1000
 let slice_error_pct = (vref_mean - (vo_top + vo_bottom) / 2) / (vo_top - vo_bottom) * 100
 print vo_swing_mv slice_error_pct
+
+* converter output extremes against its 0.5 V limit on either side
+let converter = (v(xcore.s2p) - v(xcore.s2n)) * 1000
+meas tran converter_high_mv max converter from=$&window_begin to=$&window_end
+meas tran converter_low_mv min converter from=$&window_begin to=$&window_end
 let vdiff = v(farp) - v(farn)
 let vagc = v(xcore.vagc)
 set wr_singlescale

@@ -47,6 +47,12 @@ csd   sd_raw 0 5f
 bpw   pw    0 v=-v(vdd)*i(vdd)*1000
 
 * ------------------------------------------------------------------------------
+* Converter outputs
+* ------------------------------------------------------------------------------
+* the slicing figures show how far the converter is driven towards its limit
+.save v(xcore.s2p) v(xcore.s2n)
+
+* ------------------------------------------------------------------------------
 * Offset loop preset
 * ------------------------------------------------------------------------------
 * The offset capacitors start where the loop settles with data. Its time
@@ -120,11 +126,15 @@ meas tran vref_mean avg v(xcore.xs2d.vref) from=$&window_begin to=$&window_end
 let vo_swing_mv = (vo_top - vo_bottom) * 1000
 let slice_error_pct = (vref_mean - (vo_top + vo_bottom) / 2) / (vo_top - vo_bottom) * 100
 print vo_swing_mv slice_error_pct
+
+* converter output extremes against its 0.5 V limit on either side
+let converter = (v(xcore.s2p) - v(xcore.s2n)) * 1000
+meas tran converter_high_mv max converter from=$&window_begin to=$&window_end
+meas tran converter_low_mv min converter from=$&window_begin to=$&window_end
 * slicing level against vo's midpoint over the last 128 bits of each stretch
 let stretch_begin = 518e-9
 let stretch_length = 204.8e-9
 let index = 0
-let shift = 0
 repeat 4
   let span_end = stretch_begin + (index + 1) * stretch_length
   let span_begin = span_end - stretch_length / 2
