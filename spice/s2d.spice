@@ -131,13 +131,20 @@ xmok  vref vbn   nok vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xmob  up   fb    nob vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrob  nob  vss   vss sky130_fd_pr__res_high_po w=0.35 l=146
 xmuc  up   vcp   nup vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup  nup  up    vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmuo  vref up    vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmup  nup  up    vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmuo  vref up    vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpb2 up   en    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcr1  vref vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcr2  vref vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * vref rests at VDD in power-down, the nearer end to the dark vo
 xmrs  vref en    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Fast mode ties vref to vo through 20 kohm (80 ns), since the integrator alone
+* slews too slowly to settle before fast falls, and the offset loop would
+* integrate the error in the meantime.
+xrfv  vo   nfv   vss sky130_fd_pr__res_high_po w=0.35 l=21
+xmfvn nfv  fast  vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfvp nfv  fastb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
