@@ -130,6 +130,7 @@ print vo_swing_mv slice_error_pct
 let converter = (v(xcore.s2p) - v(xcore.s2n)) * 1000
 meas tran converter_high_mv max converter from=$&window_begin to=$&window_end
 meas tran converter_low_mv min converter from=$&window_begin to=$&window_end
+
 let vdiff = v(farp) - v(farn)
 let vagc = v(xcore.vagc)
 set wr_singlescale

@@ -131,6 +131,7 @@ print vo_swing_mv slice_error_pct
 let converter = (v(xcore.s2p) - v(xcore.s2n)) * 1000
 meas tran converter_high_mv max converter from=$&window_begin to=$&window_end
 meas tran converter_low_mv min converter from=$&window_begin to=$&window_end
+
 * slicing level against vo's midpoint over the last 128 bits of each stretch
 let stretch_begin = 518e-9
 let stretch_length = 204.8e-9
