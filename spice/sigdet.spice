@@ -8,13 +8,15 @@
 * Bias
 * ------------------------------------------------------------------------------
 * input mirror, 12.5 uA units
-xmb1  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmb2  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmb3  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmb4  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Every unit on ib is 8/4, because tail and sink mismatch between the two
+* rectifiers sets most of the threshold offset.
+xmb1  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmb2  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmb3  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmb4  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * pmos bias
-xmb5  pbias    ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmb5  pbias    ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmb6  pbias    pbias    vdd      vdd sky130_fd_pr__pfet_01v8    w=8    l=1     ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
@@ -27,12 +29,12 @@ xrs1  vdd      sig_on   vss          sky130_fd_pr__res_high_po  w=1    l=32
 xrs2  vdd      sig_op   vss          sky130_fd_pr__res_high_po  w=1    l=32
 
 * tail, 75 uA
-xms3  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xms4  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xms5  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xms6  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xms7  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xms8  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
+xms3  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xms4  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xms5  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xms6  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xms7  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xms8  sig_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * max follower and level shift
 * The follower drains open in power-down, because sig_avg is grounded there
@@ -41,7 +43,7 @@ xms9  sig_drn  enb      vdd      vdd sky130_fd_pr__pfet_01v8    w=4    l=0.15  a
 xms10 sig_drn  sig_on   sig_src  vss sky130_fd_pr__nfet_01v8    w=6    l=0.3   ad=1.74  as=1.74  pd=12.58 ps=12.58
 xms11 sig_drn  sig_op   sig_src  vss sky130_fd_pr__nfet_01v8    w=6    l=0.3   ad=1.74  as=1.74  pd=12.58 ps=12.58
 xrs3  sig_src  sig_rect vss          sky130_fd_pr__res_high_po  w=1    l=36
-xms12 sig_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
+xms12 sig_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * averaging filter, near 50 ns
 xrf   sig_rect sig_avg  vss          sky130_fd_pr__res_high_po  w=0.35 l=46
@@ -53,14 +55,14 @@ xcf   sig_avg  vss                   sky130_fd_pr__cap_mim_m3_1 w=19   l=19
 * Tap a sets the assert level (7 units below refp) and tap b the release
 * level (6 units). Both are fractions of VDD.
 xrd1  vdd      refp     vss          sky130_fd_pr__res_high_po  w=1    l=135.7
-xrd2  refp     div1     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd3  div1     div2     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd4  div2     div3     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd5  div3     div4     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd6  div4     div5     vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd7  div5     tap_b    vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd8  tap_b    tap_a    vss          sky130_fd_pr__res_high_po  w=1    l=2.93
-xrd9  tap_a    div_bot  vss          sky130_fd_pr__res_high_po  w=1    l=1039
+xrd2  refp     div1     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd3  div1     div2     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd4  div2     div3     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd5  div3     div4     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd6  div4     div5     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd7  div5     tap_b    vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd8  tap_b    tap_a    vss          sky130_fd_pr__res_high_po  w=1    l=4.45
+xrd9  tap_a    div_bot  vss          sky130_fd_pr__res_high_po  w=1    l=1028.3
 xmd1  div_bot  en       vss      vss sky130_fd_pr__nfet_01v8    w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * hysteresis select
@@ -87,24 +89,24 @@ xrr5  vdd      ref_op   vss          sky130_fd_pr__res_high_po  w=1    l=32
 xrr6  vdd      ref_op   vss          sky130_fd_pr__res_high_po  w=1    l=32
 
 * tail
-xmr7  ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr8  ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr9  ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr10 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr11 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr12 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr13 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr14 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr15 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr16 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr17 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr18 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr19 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr20 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr21 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr22 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr23 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr24 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmr7  ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr8  ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr9  ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr10 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr11 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr12 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr13 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr14 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr15 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr16 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr17 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr18 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr19 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr20 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr21 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr22 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr23 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr24 ref_tail ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * max follower and level shift
 xmr25 ref_drn  enb      vdd      vdd sky130_fd_pr__pfet_01v8    w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -119,9 +121,9 @@ xmr33 ref_drn  ref_op   ref_src  vss sky130_fd_pr__nfet_01v8    w=6    l=0.3   a
 xrr7  ref_src  ref_rect vss          sky130_fd_pr__res_high_po  w=1    l=36
 xrr8  ref_src  ref_rect vss          sky130_fd_pr__res_high_po  w=1    l=36
 xrr9  ref_src  ref_rect vss          sky130_fd_pr__res_high_po  w=1    l=36
-xmr34 ref_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr35 ref_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmr36 ref_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmr34 ref_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr35 ref_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmr36 ref_rect ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Comparator
