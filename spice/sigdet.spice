@@ -8,8 +8,8 @@
 * Bias
 * ------------------------------------------------------------------------------
 * input mirror, 12.5 uA units
-* Every unit on ib is 8/4, because tail and sink mismatch between the two
-* rectifiers sets most of the threshold offset.
+* Every unit on ib is 8/4 for less tail and sink mismatch between the two
+* rectifiers, which carries part of the threshold offset.
 xmb1  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmb2  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmb3  ib       ib       vss      vss sky130_fd_pr__nfet_01v8    w=8    l=4     ad=2.32  as=2.32  pd=16.58 ps=16.58
