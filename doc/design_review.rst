@@ -170,3 +170,283 @@ devices' voltages printed. Run C is `signoff sim signoff/magelin.toml noise
      - In run A the patch no longer applied to the amplifier and the fault
        check stopped with an error. With the patch made again, the noise row
        reads 5.30 uA against its 1 uA limit at tt (run C).
+
+4 Review of the first cut
+=========================
+
+The first cut met every locked row on the schematic, but a reading of its
+netlists and waveforms found benches that could not fail and margins that the
+later stages would use up. The faults are listed below with their fixes. Run F
+is the whole of .ci/run on the final commit, whose spec table README.md quotes.
+Runs named by a bench alone were made by `signoff sim` at the corner given, on
+the day of this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - SignalDetect did not release at ss and 105 C: 0.8 us of 14 uA, then
+       4 uA, left sd_raw high 1.2 us later. The sd bench started with no
+       swing, so sd_low judged only the assert level, and the hysteresis took
+       3.5 dB of the 10.9 dB between the rows.
+     - Blocks sd_low in use
+     - The sd bench reaches levels under 9 uA from 14 uA and the others from
+       no swing, from a preset filter state that agrees with a full run within
+       0.4 mV on the pessimistic side (sd at ss and 105 C, 4 uA and 4.7 uA,
+       preset and full). The hysteresis is 1.3 dB to 1.9 dB, the replica pairs
+       and mirror units are larger, and the window was raised 2.7 dB for the
+       reworked amplifier (failure notes 25 and 26).
+     - sd_low, sd_high and both mismatch rows at every corner, and the own rows
+       sd_assert_12u and sd_release_4u7 (run F)
+   * - F2
+     - startup_time counted only after the ramp and against its end value, so
+       with the start-up device removed it read 0.0105 us, met.
+     - The row could not fail
+     - Timed from VDD reaching 1.62 V, against the operating points over the
+       supply range and the end value, with a 100 us ramp added (failure notes
+       21 and 22).
+     - startup_time at every corner; the planted fault startup_leg (2.06 us to
+       20.2 us with the leg removed, startup at tt, ss and -40 C, ff and 105 C)
+   * - F3
+     - wakeup_bias read the whole supply current, which a common 15% error on
+       the constant-gm branches moves by 4.8%, and the offset loop started
+       with nothing to acquire.
+     - The rows could barely fail
+     - The bench judges the constant-gm reference and the swing replica, which
+       must also sit within 5% of its divider tap, starts the offset
+       capacitors 80 mV apart, and runs to 9.3 us, five normal-mode time
+       constants after fast falls. The clock stops at 3 us, after
+       qualification, to save time.
+     - wakeup at tt: 0.07 us and 0.76 us; with the start-up leg removed the
+       bias row reads 9.1 us, with the offset loop's fast switches removed the
+       offset row reads 4.58 us, and 13 pF on the constant-gm gate moves the
+       bias row from 0.07 us to 0.30 us
+   * - F4
+     - The amplifier was starved at ss and -40 C: T1 carried 0.56 mA, the
+       bleed sat 10 mV from triode, and the dark bandwidth was 0.40 GHz.
+     - Endangers the 1.6 mA eye and the SignalDetect window
+     - The bleed feeds the cascode node from a rail of swing and constant-gm
+       current and is cut by the gain control's sense current, and the cascode
+       bias rises (failure notes 27 to 30).
+     - Operating point at ss and -40 C: T1 2.56 mA with 198 mV over its Vdsat,
+       every device on vo's path 89 mV or more; own row tia_dark_bandwidth,
+       0.91 GHz to 1.17 GHz (tia_ac, every corner)
+   * - F5
+     - From dark to 1.6 mA data at ss and -40 C, vagc was 0.137 V after
+       500 ns and iin rose to 1.563 V.
+     - Device over-voltage, errors after acquisition
+     - A diode-connected overload clamp from iin to fb works with en high.
+       The input stays inside the supply at every corner, but at tt and at ss
+       and 105 C the first cut's pump still slews vagc too slowly for an
+       error-free window 2 us after the light (20 and 28 errors, acq, before
+       the change of row F8 was built).
+     - Own rows acq_input and acq_errors at ss and -40 C and ff and 105 C
+       (run F); tt and ss and 105 C in make acq-records
+   * - F6
+     - The 14 uA mismatch eye ended 0.6 us after the start, while the offset
+       loop's time constant with limited data is several us.
+     - The mismatch rows judged an unsettled loop
+     - At 14 uA the eye bench runs twice for 0.25 us with the offset
+       capacitors held at a trial value, takes the mean limiter 3 output, and
+       starts the judged run from the secant solution.
+     - In a mismatch draw at tt the preset state drifted 0.8 mV over 4 us,
+       while the same deck from the operating point moved 7.9 mV towards it
+       and was still 2.2 mV away (the eye deck of sample 2 run directly with
+       a 6 us stop); eye mismatch rows at every corner (run F)
+   * - F7
+     - The isolated p-well junction on fb was missing from the schematic.
+     - Optimistic bandwidth
+     - 0.19 pF from fb to vdd and 0.11 pF from vss to vdd as MIM estimates,
+       since the kit's well diodes stalled the time step (failure note 33).
+     - tia_ac at every corner (run F)
+   * - F8
+     - The gain control settled to a duty cycle and the slicing level was the
+       160 ns mean of vo, so both followed the mark density: eight errors at
+       1.4 mA and ss and -40 C, and 0.25 UI of width lost at 14 uA.
+     - Blocks real data patterns
+     - A balance loop of two bottom detectors on the converter outputs, which
+       sets the slicing level, and a gain control that integrates its own held
+       bottom of vo were proposed, reviewed and built (section 6). They met the
+       density rows at 14 uA, but broke wakeup_offset (row D8), so the first
+       cut's converter reference and pump stay in the product for now and the
+       fault is open (failure note 38).
+     - Own rows density_errors, density_width, density_errors_1m4 and
+       density_pwd on a pattern of 40% and 60% stretches with runs of 15, open
+       in signoff/pending with the figures of run F; other corners in make
+       density-records
+   * - F9
+     - The eye script folded crossings into one UI and paired an edge only
+       within half a UI (failure note 23).
+     - A late edge read as early
+     - Each transition takes its own crossing within 1 UI.
+     - Three cases in the measurement's tests, which the old script fails
+   * - F10
+     - The documents disagreed with the netlists: the clamp divider (VDD/4 in
+       one note), the detector replica (1/4 scale against the plan's 1/16 and
+       0.8 mA), and startup_time reported met at 0 us by a bench that could not
+       fail.
+     - Slip
+     - The note names both dividers, the replica's scale is recorded in row
+       D9, and startup_time now comes from the bench of row F2.
+     - This document and the failure notes
+
+5 Cases from a second reading of the plan
+=========================================
+
+A second reading of the plan, made without simulation, raised the four cases
+below. Each held for the plan and the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With SignalDetect high at 14 uA, the light falls to 4 uA. High Rf and a
+       1.62 V supply lower the release level to about 4 uA, so the comparator
+       can stay high where the specification asks for low, and no row judged
+       release.
+     - Blocks sd_low in use
+     - As row F1.
+     - As row F1
+   * - P2
+     - A link partner starts 1.4 mA data at a running, dark receiver. The
+       amplifier output collapses, the follower turns off, and iin heads for
+       2.8 V until the gain control has slewed, with the only clamp off while
+       en is high.
+     - Device over-voltage
+     - As row F5. In the first cut the PMOS clamp stopped iin at 1.563 V.
+     - As row F5
+   * - P3
+     - Offset in the converter pair or limiter 1 leaves a residual that drifts
+       with limited data over about 3 us, while the 14 uA mismatch runs ended
+       at 0.6 us, so the rows judged too little width loss.
+     - Endangers eye_width_mismatch
+     - As row F6.
+     - eye_width_mismatch at every corner (run F)
+   * - P4
+     - The wake-up bench started the offset capacitors level and settled
+       there in the dark, so the row passed with the fast switches removed.
+     - The row could not fail
+     - As row F3.
+     - As row F3
+
+6 Review of the mark-density change
+===================================
+
+The slicing level and the gain control of row F8 were first proposed in
+writing, with runs of the detectors alone, and the proposal was read by one
+reviewer who had no part in it. The change was then built on the first cut's
+amplifier and merged with the reworked one, and it is kept in the history of
+the project's repository (the merge of the branch work/slice2 and the commit
+that takes it back out), since it broke the wake-up row (D8). The reviewer worked the cases by hand from the
+netlists and ran short decks of the detectors with ideal tails and the dark
+operating points of the first cut. The method was found sound in its detection,
+headroom of the detector stages, hold over 15 equal bits, overload release,
+offset budget (4.4 mV sigma at vo) and power-down. The faults found then, and
+those met while building it, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The balance integrator drove a PMOS diode from an NMOS pair with gates
+       at 1.4 V to 1.6 V. At ss and -40 C the pair kept 1 mV to 3 mV, and vref
+       latched at 0.34 V.
+     - Blocks every data row
+     - A folded cascode with PMOS current-source loads, cascoded mirrors and
+       an undegenerated pair (failure notes 34 and 35). Systematic offset
+       0.1 mV to 0.3 mV at the holds, about 2 mV sigma (10 seeds at tt).
+     - Eye rows at 14 uA with mismatch at every corner and at 1.4 mA at
+       ss and -40 C, on the merged change (the pass of row F6's bench
+       on commit 4076286)
+   * - D2
+     - The gain-control integrator had the same fault, with 2.5 uS at ss and
+       -40 C, so the 6 dB step took about 4 us and acquisition about 1.5 us.
+     - Endangers acquisition and stability_agc
+     - The same folded structure, with tails from the swing current.
+     - Hand acquisition deck at ss and -40 C: vagc 0.85 V, 1.34 V and 1.49 V
+       at 0.5 us, 1 us and 2 us, no error after 2 us; stability_agc 1.1% to
+       2.2% (eye, 1.4 mA, every corner, on the first cut's amplifier)
+   * - D3
+     - The hold's decay tap was the midpoint of the replica load, whose
+       distance to the threshold spreads 3.2 times over the corners.
+     - Endangers stability_agc and the density rows at ff and 105 C
+     - The tap is the replica threshold plus 25 uA of swing current in
+       7.5 kohm, a fixed share of VDD, and the density rows run at ff and
+       105 C.
+     - density_errors and density_width at ss and 105 C and ff and 105 C:
+       no error, 0.865 UI and 0.895 UI, on the merged change
+   * - D4
+     - At 1.4 mA the converter was expected to clip and park vref at the edge
+       of a dead zone. Built, the converter stayed linear (+181 mV and -262 mV
+       at ss and -40 C), but slicing at the midpoint gave 0.20 UI of pulse-width
+       distortion at tt, since the amplifier's rising edges settle slowly under
+       heavy gain control.
+     - Blocks pwd
+     - One hold is read a quarter of the way to the common mode, which slices
+       7% of the swing below the midpoint, and the regulated swing is smaller
+       (failure note 36).
+     - pwd 0.010 UI to 0.081 UI on the first cut's amplifier and 0.070 UI at
+       ss and -40 C on the merged change; density_errors_1m4 read 8 errors
+       there on the merged change, with pwd 0.013 UI
+   * - D5
+     - Four 20 um by 40 um MIM units make 6.4 pF, not the 10 pF planned.
+     - Slip
+     - Four units of 25 um by 50 um, 10 pF.
+     - The netlist
+   * - D6
+     - Nothing defined vref while en was low, and no run checked that the
+       loop starts.
+     - Slip
+     - vref is pulled to VDD while en is low. Dark starts in normal mode from
+       VDD settle within 4.5 mV at 2 us (ss and -40 C, ff and 105 C). From vss
+       at ss and -40 C the loop slews at 0.17 V/us and does not latch, a state
+       that power-down never leaves.
+     - Hand decks at ss and -40 C and ff and 105 C
+   * - D7
+     - The proposal's CPU estimate came from the detectors alone.
+     - Endangers the CI budget
+     - None in the circuit. A 1.4 mA eye run at tt took 228.6 s against
+       155.5 s before, 1.47 times, and the new rows run at their worst corners
+       only.
+     - Hand decks at tt, 1.4 mA
+   * - D8
+     - Built, the new reference broke wakeup_offset, which reads 3.02 us at ss
+       and -40 C and 2.91 us at ff and 105 C: in fast mode vref was tied to vo
+       through 20 kohm, and when fast fell it stepped about 5 mV to the balance
+       loop's own level, which the slow offset loop then had to follow.
+     - Blocks wakeup_offset
+     - A 0.5 pF capacitor that gave the integrator's down path the lag of its
+       up path cut the step to 0.2 mV to 1.1 mV, and the row to 2.09 us at ff
+       and 105 C, but at ss and -40 C the offset loop was still 15 mV from its
+       end when fast fell (3.07 us), because the 80 ns tie from vref at VDD
+       pushed it 200 mV away in fast mode. The offset loop moves 14 mV for each
+       mV between the fast and normal levels of vref, and the integrator's own
+       offset (0.2 mV to 1.3 mV) already exceeds the 0.3 mV that allows. The
+       change was therefore not landed (failure note 38).
+     - wakeup at ss and -40 C and ff and 105 C, on the built change
+   * - D9
+     - The detector's replica is at 1/4 scale, not the plan's 1/16, and the
+       detector draws 2.63 mA at tt in the dark (agcdet supply current in an
+       operating point of the tia_ac deck) against the plan's 0.8 mA. The
+       smaller replica's threshold moved with the corner (failure note 7).
+     - Slip, power
+     - Kept. The typical power stays within its row.
+     - power (run F)

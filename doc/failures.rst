@@ -193,3 +193,208 @@ found nothing and the run was voided with the figures that rested on it. The
 ramp now rises over 2 us, falls over 1 us and stays dark for 0.5 us, and the
 hysteresis, a quotient that the late release made meaningless, is no longer
 computed.
+
+21. Start-up time could not fail
+================================
+
+The start-up bench timed the reference only after the ramp had ended and
+judged it against its own end value. With the start-up transistor removed the
+reference stayed at zero, which is also its end value, so the row read
+0.0105 us and passed while only the supply-current row failed. The settling is
+now timed from the moment VDD reaches 1.62 V, the reference must also lie
+within 5% of its operating points at 1.62 V and at the corner's supply, and a
+100 us ramp runs after the 1 us one. With the leg removed the row reads
+2.06 us to 20.2 us at tt, ss and -40 C, and ff and 105 C (startup, signoff sim
+in a patched copy), and the leg's removal is now a planted fault.
+
+22. Supply dependence read as slow start-up
+===========================================
+
+The first slow-ramp run judged the constant-gm reference against its end
+value from the moment VDD passed 1.62 V. At ff, 1.98 V and 105 C the ramp goes
+on for 18 us after that, and the reference moves from 128.6 mV to 139.7 mV
+across Rs between 1.62 V and 1.98 V (8.6%), so the row read 6.3 us with the
+bias fully started. The band now spans the operating points at both ends of
+the supply range while VDD still ramps, and the end value is judged only once
+the ramp is over (startup, signoff sim, every corner: 0 us).
+
+23. Eye measurement folded late edges
+=====================================
+
+The eye script folded every crossing into one UI around the mean crossing
+phase and paired an edge with its run only within half a UI. A crossing 0.7 UI
+late therefore read as 0.3 UI early, and the width came out 0.7 UI in place of
+0.3 UI. The rising edges of a waveform whose '1' runs were 0.6 UI short were
+dropped from the pulse-width figure, and the script stopped. Each transition
+of the sent pattern now takes the crossing of its own direction nearest its
+boundary within 1 UI, crossings that no transition owns count against the
+nearest boundary, and the three cases are tests that the old script fails.
+
+24. Limiter gain-bandwidth, third attempt
+=========================================
+
+The limiter stage's own rows ask for a gain of 3 at 3.5 GHz with the next stage
+as load. Widening the pair to 80 um (second attempt) reached 3.08 but cut the
+bandwidth to 2.14 GHz at ss, 1.62 V and 105 C. The third attempt added
+neutralising MIM capacitors of 2.7 um by 2.7 um (about 15 fF, near the pair's
+Cgd) from each input to the output of the same side, which cancels most of the
+Miller capacitance that the previous stage sees. The stage bandwidth rose from
+2.78 GHz to 3.36 GHz at ss and 105 C and from 3.60 GHz to 4.12 GHz at tt, with
+the gain unchanged at 2.85 and 2.66, but the capacitors load the third stage's
+own outputs, and its bandwidth into the CML predriver fell from 3.95 GHz to
+3.31 GHz, below the 3.5 GHz that it met before (la_ac, signoff sim, tt and ss
+and 105 C). The gain-bandwidth product at ss and 105 C was 7.9 GHz in the first
+cut and 9.6 GHz with neutralisation, against the 10.5 GHz that the rows ask,
+near the pair's fT over the capacitance of a stage loaded by its twin. The
+capacitors were not kept, and the two rows stay open with the first cut's
+figures. The eye rows are met with them.
+
+25. SignalDetect held asserted by a slow comparator
+===================================================
+
+After strong signal the comparator's first-stage output rested near a rail
+and had to slew about 0.6 V back on the current that a few millivolts of
+overdrive steer, so a run judged near the threshold ended on the wrong side.
+In one run sd_raw stayed high with the filter 2.4 mV under the release
+threshold. The second stage is now one 4/0.5 device and the input stage runs
+at 25 uA.
+
+26. Replica offset set the SignalDetect threshold spread
+========================================================
+
+The replica rectifier's 3/0.3 input pairs moved the threshold by up to 10 mV
+across mismatch samples, the largest share of the window's spread. They are
+now 9/0.9, at the same W/L, and the divider taps were moved to absorb the
+4 mV systematic shift that came with them. Larger 12/0.6 followers were also
+tried, but they cut the rectified 14 uA signal at ss and -40 C from 56 mV to
+46 mV and were returned to 6/0.3.
+
+27. Bleed on vo starved the amplifier at ss and -40 C
+=====================================================
+
+In the dark vo sits at Vgs1 + Vgs3 less the pedestal's drop, close to VDD at
+ss, 1.62 V and -40 C, so a bleed PMOS on vo had 9 mV over its Vdsat and T1
+got 0.56 mA. The bleed now feeds the cascode node n1 from a rail of swing and
+constant-gm current, so T1's current no longer passes through the load. T1
+carries 2.6 mA there, and the dark bandwidth is 0.92 GHz in place of 0.40 GHz
+(tia_ac, signoff sim, ss and -40 C).
+
+28. Bleed drove the cascode node to VDD under strong light
+==========================================================
+
+With the bleed on n1, T1 turned off between strong-light pulses, the bleed
+pulled n1 towards VDD, and pulse-width distortion rose to 0.241 UI (eye,
+1.4 mA, ss and -40 C). A 128/0.15 PMOS now injects four times the gain
+control's sense current into the bleed rail, so the bleed switches off once
+the gain control engages.
+
+29. Pedestal gate coupled the input into its own mirror
+=======================================================
+
+The wider pedestal device's gate-drain capacitance coupled iin into its mirror
+gate and put a 1.3 dB dip near 100 MHz into the transimpedance, which the
+peaking figure read as peaking. A 40 um by 40 um MIM capacitor now bypasses
+the mirror gate to VDD.
+
+30. T1's output conductance took signal current
+===============================================
+
+With 0.15 V to 0.18 V across it, T1's output conductance (2.4 mS) took about a
+fifth of its signal current away from the cascode. The cascode bias resistor
+is now 10 um long in place of 5.5 um, which leaves T1 near 0.28 V.
+
+31. Gain control engaged in the dark after a pedestal change
+============================================================
+
+The pedestal was raised while the replica kept the old one, so the replica's
+threshold moved above the dark vo, the detector engaged in the dark, and the
+transimpedance fell to 57 dB ohm at tt. Every amplifier change is now made in
+the replica as well.
+
+32. Diode clamp capacitance across Rf
+=====================================
+
+A 40/0.5 diode-connected overload clamp from iin to fb cost 8% of the dark
+bandwidth through its gate capacitance, which sits across Rf. It is now
+10/0.15. The well junction estimate, added at the same time, raised the
+peaking at 1.6 mA from 0.6 dB to 1.33 dB at ss and -40 C before the later
+changes brought it to 0.44 dB.
+
+33. Well diodes stalled the time step
+=====================================
+
+The first estimate of the isolated p-well used the kit's parasitic diodes
+(pw2dn from fb to vdd, ps2dn from vss to vdd). After the amplifier rework
+pd_light stopped with "Timestep too small" just after en rose under 1.6 mA, at
+168 ns at ss, 1.62 V and -40 C and 159 ns at ff, 1.98 V and 105 C. Until the
+constant-gm core starts, the follower and its sink are off and fb hangs on Rf
+alone, and in a transient the pw2dn model gives charge currents in steps of
+tens of uA, which pumped fb to 1.59 V, above the input. The same diodes made the
+trapezoidal step ring after the supply ramp in the start-up bench, which then
+ran more than 5 minutes in place of 6 s. Both junctions are now linear MIM
+estimates, 0.19 pF from fb to vdd and 0.11 pF from vss to vdd, their values
+near the dark operating point. The input then peaks at 1.46 V at ss and -40 C
+and 1.19 V at ff and 105 C (pd_light, signoff sim), and the start-up bench
+runs in 6 s to 8 s a corner.
+
+34. Balance integrator latched at the supply
+============================================
+
+The first balance integrator drove a PMOS diode load from an NMOS pair whose
+gates sit at the converter outputs, 1.4 V to 1.6 V. At ss, 1.62 V and -40 C the
+diode needs 1.27 V, so the pair kept 1 mV to 3 mV across it and the output sank
+current whatever the sign of its input, and vref came to rest at 0.34 V with
+the converter fully switched. The same fault starved the gain-control
+integrator. Both are now folded cascodes with PMOS current-source loads, with
+every device 50 mV or more above its Vdsat at ss and -40 C.
+
+35. Uncascoded mirrors offset the balance loop
+==============================================
+
+The folded integrator's output mirrors sat far from their diodes' Vds, which
+left 5 mV to 15 mV of systematic offset between the holds. The pull-down and up
+mirrors now have cascodes biased from matched diode stacks, with source
+resistors under the up mirror and finger-matched ratios, and the offset is
+0.1 mV to 0.3 mV over the corners. A degenerated input pair, tried first,
+referred the current sources' mismatch through a small Gm and gave 20 mV sigma
+at the holds. The pair is now undegenerated with half-current outputs, about
+2 mV sigma at the holds (10 seeds at tt).
+
+36. Midpoint slicing distorted strong data
+==========================================
+
+Slicing exactly between the held bottoms gave 0.20 UI of pulse-width
+distortion at 1.4 mA and tt, because under heavy gain control the amplifier's
+rising edges settle more slowly than its falling ones, and the level of zero
+distortion lies near the mean of vo. A slower hold decay made it worse
+(0.29 UI). The integrator now reads one hold at a tap a quarter of the way to
+the common mode, which slices about 7% of the swing below the midpoint, and the
+gain control regulates a smaller swing. Pulse-width distortion is 0.010 UI to
+0.081 UI over the corners (eye, 1.4 mA, signoff sim).
+
+37. Gain-control detector lost its tails at ff and 105 C
+========================================================
+
+With vo near 0.9 V at ff, 1.98 V and 105 C under 1.6 mA, the held-bottom
+detector's tails and attack device fell out of saturation. The tails now come
+from the swing current, and the loads drop 0.5 V. A decay tap 0.25 V above the
+replica threshold left the tap's own source in triode at ss and -40 C and was
+reduced to about 0.14 V.
+
+38. Mark-density reference broke the wake-up offset
+===================================================
+
+The balance-loop reference of item 34 was tied to vo through 20 kohm in fast
+mode, so that it settled before fast fell. When fast fell, the integrator's
+up mirror went on sourcing its fast-mode current for tens of ns, which put
+about 40 fC on vref (+4 mV to +7.5 mV), and the integrator's own offset left
+its normal level 0.2 mV to 1.3 mV from the tied one. The offset loop moves
+about 14 mV for each of those millivolts, so wakeup_offset read 3.02 us at ss,
+1.62 V and -40 C and 2.91 us at ff, 1.98 V and 105 C against 2 us. A capacitor
+that matched the lags of the two mirror paths brought ff and 105 C to 2.09 us,
+but at ss and -40 C the tie from vref at VDD had pushed the offset loop 200 mV
+away in fast mode, and it was still 15 mV off when fast fell (3.07 us). The
+change was taken back out of the product, so the reference is again the
+160 ns mean of vo and the density rows stay open. A fix must make the fast and
+normal levels of vref agree within about 0.3 mV, or let the balance loop set
+vref in fast mode without the tie.

@@ -24,7 +24,7 @@ xbias en ib_tia ib_agc ib_s2d ib_la1 ib_la2 ib_la3 ib_cml ib_sd isw_tia isw_agc 
 * ------------------------------------------------------------------------------
 xtia  iin vo vagc en ib_tia isw_tia vdd vss tia
 xagc  vo vagc en ib_agc isw_agc vdd vss agcdet
-xs2d  vo s2p s2n en fast ib_s2d vdd vss s2d
+xs2d  vo s2p s2n fast ib_s2d vdd vss s2d
 
 * ------------------------------------------------------------------------------
 * Limiter, offset loop and output

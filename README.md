@@ -29,7 +29,8 @@ that the loop keeps its damping. The converter (s2d) takes vo against its own
 160 ns average, three resistor-loaded stages limit the data, a slow loop (osc)
 removes the offset at the first stage, and the CML buffer drives 50 ohm lines
 with 50 ohm back-termination. The signal detector rectifies the first limiter's
-output.
+output. The gain control and the slicing level still follow the mark density of
+the data, which the project's own density rows show and signoff/pending lists.
 
 ## 2 Ports
 
@@ -108,8 +109,10 @@ record, not a timed test.
 | spice/ | one subcircuit a block, rx_core and rx_top |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | benches/ | plain ngspice decks, one a bench |
-| scripts/ | the eye measurement, pattern generator, synthesis and gate-to-SPICE scripts |
+| scripts/ | the eye measurement, pattern generators, synthesis and gate-to-SPICE scripts |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
+| records/ | the configuration of the runs at the crossings of the ranges, kept out of CI |
+| make/ | the sequencer's build and the record targets |
 | tests/ | pytest tests of the scripts, planted faults and their cases |
 | doc/ | design review and design failures |
 
@@ -124,9 +127,10 @@ on the list of open items in signoff/pending, which CI prints.
 
 | Command | Does |
 |---|---|
-| make build | synthesises the sequencer and writes its SPICE, and the PRBS7 source |
+| make build | synthesises the sequencer and writes its SPICE, and the PRBS7 and mark-density sources |
 | make sim | the eye at 14 uA at the typical corner, and build/eye_tt_14u.png |
 | make test | the pytest tests, then `signoff run signoff/magelin.toml` whole |
+| make records | runs kept out of CI: the crossings of the ranges, acquisition and the mark-density eye at the other corners, and the SignalDetect ramp |
 
-CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending and
-runs `make test`.
+CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending,
+runs `make test` and prints its own wall and CPU time.
