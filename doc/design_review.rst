@@ -276,9 +276,10 @@ the day of this review.
        density rows at 14 uA, but broke wakeup_offset (row D8), so the first
        cut's converter reference and pump stay in the product for now and the
        fault is open (failure note 38).
-     - Own rows density_errors, density_width, density_errors_1m4 and
-       density_pwd on a pattern of 40% and 60% stretches with runs of 15, open
-       in signoff/pending with the figures of run F; other corners in make
+     - Own rows on a pattern of 40% and 60% stretches with runs of 15: at
+       14 uA no error and 0.838 UI at worst, and at 1.4 mA 0.035 UI of
+       pulse-width distortion, all met, but 8 bit errors at 1.4 mA and ss and
+       -40 C, open in signoff/pending (run F); other corners in make
        density-records
    * - F9
      - The eye script folded crossings into one UI and paired an edge only
@@ -450,3 +451,40 @@ those met while building it, are below.
      - Slip, power
      - Kept. The typical power stays within its row.
      - power (run F)
+
+7 Runs at the crossings of the ranges
+=====================================
+
+Each block's shortest bench was run once at corners that the locked set does
+not hold, from records/crossings.toml (`make crossings`): ss, 1.62 V and -40 C
+with low resistors and capacitors, ff, 1.62 V and 105 C with low ones, and ff,
+1.98 V and 105 C with high ones, beside ss and -40 C with high ones. The limiter,
+offset-loop and start-up benches ran on commit ed237fa, with the first cut's
+amplifier in the core. The limiter, offset-loop and bias blocks have not
+changed since. The amplifier and SignalDetect benches ran on commit 4076286,
+whose amplifier and detector are the final ones but whose gain-control detector
+and converter were those of the change that was later taken back out (row D8).
+No block stopped working at these corners, and no row failed that does not fail
+at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Result at the four crossing corners
+   * - la_ac
+     - Stage gain 2.48 to 2.58 (lowest at ff, 1.62 V and 105 C) and bandwidth
+       3.01 GHz to 4.35 GHz, open as at the locked corners; limiter 3 into the
+       CML predriver 4.20 GHz to 6.24 GHz, met
+   * - osc_step
+     - Overshoot 0.15% to 0.99%, time constant 1.17 us to 2.04 us
+   * - startup
+     - 0 us at both ramps
+   * - tia_ac
+     - Peaking 1.79 dB at most, dark bandwidth 0.915 GHz to 1.14 GHz
+   * - sd
+     - 4 uA after 14 uA released with 20 mV to 47 mV of margin, 14 uA
+       asserted with 15 mV to 49 mV
+   * - eye
+     - Not run on the final netlists, and listed in signoff/pending
