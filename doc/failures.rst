@@ -398,3 +398,15 @@ change was taken back out of the product, so the reference is again the
 160 ns mean of vo and the density rows stay open. A fix must make the fast and
 normal levels of vref agree within about 0.3 mV, or let the balance loop set
 vref in fast mode without the tie.
+
+39. SignalDetect stayed asserted at ss and 105 C after the amplifier rework
+==========================================================================
+
+The reworked amplifier raised the chain's gain to limiter 1 most at ss, 1.62 V
+and 105 C (36.8 mV rms at 4 uA against 26.8 mV at ss and -40 C), so the window
+sat low there: after 14 uA, 4 uA left the filter 3.8 mV over the release
+threshold and 4.7 uA 11.2 mV over it, and sd_low and sd_release_4u7 failed
+(sd, signoff sim, ss and 105 C). The divider's units are now 4.45 um long in
+place of 2.93 um, with the bottom resistor shortened to keep the total and the
+replica's input level, which raises both taps 2.7 dB. Release at 4 uA then has
+16.7 mV of margin there nominally and 6.0 mV in the worst of eight samples.
