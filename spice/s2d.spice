@@ -23,7 +23,11 @@ xrln  vdd  outn vss sky130_fd_pr__res_high_po w=4 l=4.9
 * ------------------------------------------------------------------------------
 * Reference integrator, 160 ns
 * ------------------------------------------------------------------------------
-xri1  vo   nri  vss sky130_fd_pr__res_high_po w=0.35 l=76.5
+* 76.5 um as four units, so the drawn resistors stay in one row
+xri1a vo   ni1  vss sky130_fd_pr__res_high_po w=0.35 l=19.125
+xri1b ni1  ni2  vss sky130_fd_pr__res_high_po w=0.35 l=19.125
+xri1c ni2  ni3  vss sky130_fd_pr__res_high_po w=0.35 l=19.125
+xri1d ni3  nri  vss sky130_fd_pr__res_high_po w=0.35 l=19.125
 xri2  nri  vref vss sky130_fd_pr__res_high_po w=0.35 l=7.63
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -32,11 +36,5 @@ xmpi  fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmni  fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmfn  vo   fast  nri vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfp  vo   fastb nri vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-xwop  outp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xwon  outn vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 .ends s2d
