@@ -137,11 +137,12 @@ def stub_xs(nets, x0, width):
     return xs
 
 
-def mos(name, kind, l, fw, gates, cols, body, dummies=False):
+def mos(name, kind, l, fw, gates, cols, body, dummies=False, bars=None):
     """Fingers of one or more devices in one diffusion.
 
     gates: the gate net of each finger; cols: the net of each of the nf + 1
-    source and drain columns; body: the tap net at both ends.
+    source and drain columns; body: the tap net at both ends; bars: the order
+    of the M2 bars under the diffusion, nearest first.
     """
     d = Dev(name, kind)
     s = d.s
@@ -154,7 +155,7 @@ def mos(name, kind, l, fw, gates, cols, body, dummies=False):
     dl, dr = xcol[0] - 0.145, xcol[-1] + 0.145
     xtap = [0.205, dr + tap_gap]
     # nets of bars and gate levels
-    bar_nets = []
+    bar_nets = list(bars or [])
     for n in cols + [body]:
         if n not in bar_nets:
             bar_nets.append(n)
@@ -527,29 +528,31 @@ def write(name, top, labels, path):
 def s2d():
     n, p = "n", "p"
     # pair as one common-centroid array, A B B A, two fingers a unit, with
-    # dummy poly at both ends
+    # dummy poly at both ends. The tail's bar lies between the outputs, so
+    # the outputs do not couple across.
     a, b = "vo", "vref"
     pair = mos("xmp_xmn", n, 0.15, 10.0,
                [a, a, b, b, b, b, a, a],
                ["ns", "outp", "ns", "outn", "ns", "outn", "ns", "outp", "ns"],
-               "vss", dummies=True)
+               "vss", dummies=True, bars=["outp", "ns", "outn"])
     rows = [
         # reference capacitor
         Row("c", [mim("xcref", "vref", "vss", 31.6, 31.6)]),
-        # loads and reference integrator, 80 kohm as five units of 0.35 um poly
-        Row("r", [res("xrlp", "vdd", "outp", 4, 4.9),
-                  res("xrln", "vdd", "outn", 4, 4.9),
-                  res("xri1a", "vo", "ni1", 0.35, 19.125),
+        # reference integrator, 80 kohm as five units of 0.35 um poly
+        Row("r", [res("xri1a", "vo", "ni1", 0.35, 19.125),
                   res("xri1b", "ni1", "ni2", 0.35, 19.125),
                   res("xri1c", "ni2", "ni3", 0.35, 19.125),
                   res("xri1d", "ni3", "nri", 0.35, 19.125),
                   res("xri2", "nri", "vref", 0.35, 7.63)]),
-        # tail, pair, fast-mode switch
-        Row("n", [fet("xmnr", n, "ib", "ib", "vss", "vss", 5, 0.3),
+        # fast-mode switch, tail, and the pair between its loads at the
+        # row's end, so the outputs are short
+        Row("n", [fet("xmni", n, "fastb", "fast", "vss", "vss", 0.5, 0.15),
+                  fet("xmfn", n, "vo", "fast", "nri", "vss", 1, 0.15),
+                  fet("xmnr", n, "ib", "ib", "vss", "vss", 5, 0.3),
                   fet("xmt", n, "ns", "ib", "vss", "vss", 100, 0.3, 10),
+                  res("xrlp", "vdd", "outp", 4, 4.9),
                   pair,
-                  fet("xmni", n, "fastb", "fast", "vss", "vss", 0.5, 0.15),
-                  fet("xmfn", n, "vo", "fast", "nri", "vss", 1, 0.15)]),
+                  res("xrln", "vdd", "outn", 4, 4.9)]),
         Row("p", [fet("xmpi", p, "fastb", "fast", "vdd", "vdd", 1, 0.15),
                   fet("xmfp", p, "vo", "fastb", "nri", "vdd", 2, 0.15)]),
     ]
