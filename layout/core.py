@@ -556,7 +556,87 @@ def s2d():
     return rows, ["vo", "outp", "outn", "fast", "ib", "vdd", "vss"]
 
 
-CELLS = {"s2d": s2d}
+# ------------------------------------------------------------------------------
+# agcdet: gain-control detector with dark replica
+# ------------------------------------------------------------------------------
+
+def res_dummy(name, w, l):
+    """Resistor unit with both heads strapped to vss on M3."""
+    d = res(name, "head", "vss", w, l)
+    xa, ya = d.terms.pop("head")
+    xb, yb = d.terms["vss"]
+    d.s.box("m3", xa - 0.2, ya - 0.2, xa + 0.2, yb + 0.2)
+    d.s.box("m3", xa - 0.2, yb - 0.2, xb + 0.2, yb + 0.2)
+    return d
+
+
+def res_row(prefix, nets, w, l):
+    """Matched units in series, with a dummy unit at each end."""
+    units = [res_dummy(prefix + "d0", w, l)]
+    for i in range(len(nets) - 1):
+        units.append(res(prefix + str(i + 1), nets[i], nets[i + 1], w, l))
+    units.append(res_dummy(prefix + "d1", w, l))
+    return units
+
+
+def agcdet():
+    n, p = "n", "p"
+    # comparator pair as one common-centroid array, A B B A, with dummy poly
+    a, b = "vo", "rvo"
+    pair = mos("xmca_xmcb", n, 0.15, 2.0,
+               [a, b, b, a],
+               ["vdd", "ncs", "nup", "ncs", "vdd"],
+               "vss", dummies=True)
+    rows = [
+        # integrator and replica pole
+        Row("c", [mim("xcagc1", "vagc", "vss", 35.5, 35.5),
+                  mim("xcagc2", "vagc", "vss", 35.5, 35.5)]),
+        Row("c", [mim("xcagc3", "vagc", "vss", 35.5, 35.5),
+                  mim("xcagc4", "vagc", "vss", 35.5, 35.5)]),
+        Row("c", [mim("xcrin", "rin", "vss", 30, 30)]),
+        # mirrors, replica bleed and pump
+        Row("p", [fet("xmpi", p, "enb", "en", "vdd", "vdd", 2, 0.15),
+                  fet("xmpx1", p, "npd", "en", "vdd", "vdd", 1, 0.15),
+                  fet("xmpd", p, "npd", "npd", "vdd", "vdd", 16, 1),
+                  fet("xmpc", p, "rcas", "npd", "vdd", "vdd", 4, 1),
+                  fet("xrpx", p, "rps", "en", "vdd", "vdd", 1, 0.15),
+                  fet("xrps", p, "rps", "rps", "vdd", "vdd", 16, 1),
+                  fet("xrbl", p, "rn1", "rps", "vdd", "vdd", 144, 1, 8),
+                  fet("xmpx3", p, "npw", "en", "vdd", "vdd", 1, 0.15),
+                  fet("xmpw", p, "npw", "npw", "vdd", "vdd", 16, 1),
+                  fet("xrpd", p, "rin", "npw", "vdd", "vdd", 22, 1),
+                  fet("xmpu", p, "nup", "nup", "vdd", "vdd", 8, 0.5),
+                  fet("xmpu2", p, "vagc", "nup", "vdd", "vdd", 8, 0.5)]),
+        # mirrors, replica and comparator, the pair at the right end to keep vo short
+        Row("n", [fet("xmni", n, "enb", "en", "vss", "vss", 1, 0.15),
+                  fet("xmrs", n, "vagc", "enb", "vss", "vss", 1, 0.15),
+                  fet("xmnr", n, "ib", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmnm", n, "npd", "ib", "vss", "vss", 5, 0.5),
+                  fet("xrnb2", n, "rps", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmsd", n, "isw", "isw", "vss", "vss", 20, 0.3),
+                  fet("xrnb", n, "rps", "isw", "vss", "vss", 10, 0.3),
+                  fet("xmnw", n, "npw", "isw", "vss", "vss", 10, 0.3),
+                  fet("xrsk", n, "rfb", "isw", "vss", "vss", 200, 0.3, 20),
+                  fet("xr1", n, "rn1", "rin", "vss", "vss", 50, 0.15, 5),
+                  fet("xr2", n, "rvo", "rcas", "rn1", "vss", 30, 0.15, 3),
+                  fet("xmnc", n, "rnc", "rnc", "vss", "vss", 2.5, 0.15),
+                  fet("xmdn", n, "vagc", "ib", "vss", "vss", 0.42, 2),
+                  fet("xmct", n, "ncs", "ib", "vss", "vss", 1, 0.5),
+                  pair]),
+        # follower, its body on its source in an isolated p-well
+        Row("n", [fet("xr3", n, "vdd", "rvo", "rfb", "rfb", 100, 0.15, 10)],
+            iso=("rfb", "vdd")),
+        # replica load and cascode bias resistors
+        Row("r", res_row("xrrl", ["vdd", "rl1", "rl2", "rl3", "rvo"], 4, 4.9)
+            + [res("xrrc1", "rcas", "rc1", 0.35, 21.5),
+               res("xrrc2", "rc1", "rnc", 0.35, 21.5)]),
+        # replica Rf
+        Row("r", res_row("xrrf", ["rin", "rf1", "rf2", "rf3", "rfb"], 1, 5)),
+    ]
+    return rows, ["vo", "vagc", "en", "ib", "isw", "vdd", "vss"]
+
+
+CELLS = {"s2d": s2d, "agcdet": agcdet}
 
 
 def main(argv):
