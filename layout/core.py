@@ -556,7 +556,137 @@ def s2d():
     return rows, ["vo", "outp", "outn", "fast", "ib", "vdd", "vss"]
 
 
-CELLS = {"s2d": s2d}
+# ------------------------------------------------------------------------------
+# tia: transimpedance amplifier
+# ------------------------------------------------------------------------------
+
+def mim_plate(s, xa, ya, w, l):
+    """One MIM unit at xa, ya: capm, M3 bottom plate, M4 top plate and via3."""
+    s.box("capm", xa, ya, xa + w, ya + l)
+    s.box("m3", xa - 0.2, ya - 0.2, xa + w + 0.2, ya + l + 0.2)
+    s.box("m4", xa + 0.195, ya + 0.195, xa + w - 0.195, ya + l - 0.195)
+    span_x = w - 0.39 - 0.13 - 0.2
+    span_y = l - 0.39 - 0.13 - 0.2
+    nx = max(1, int(span_x / 1.0) + 1)
+    ny = max(1, int(span_y / 1.0) + 1)
+    for i in range(nx):
+        for j in range(ny):
+            x = xa + 0.36 + span_x / (nx - 1) * i if nx > 1 else xa + w / 2
+            y = ya + 0.36 + span_y / (ny - 1) * j if ny > 1 else ya + l / 2
+            sq(s, "via3", x, y, 0.2)
+
+
+def mim_array(name, top, bot, w, l, nx, ny):
+    """MIM units in nx columns and ny rows, strapped on M3 and M4.
+
+    Both plates leave the array under the last column, as in mim(), so the
+    whole array has one stub per terminal, near the trunks.
+    """
+    d = Dev(name, "c")
+    s = d.s
+    gap = 2.0
+    x0, y0 = 1.8, 2.4
+    px, py = w + gap, l + gap
+    for i in range(nx):
+        for j in range(ny):
+            xa, ya = x0 + px * i, y0 + py * j
+            mim_plate(s, xa, ya, w, l)
+            # bottom plates low on M3, top plates high on M4
+            if i + 1 < nx:
+                s.box("m3", xa + w, ya + l / 4 - 0.5, xa + px, ya + l / 4 + 0.5)
+                s.box("m4", xa + w - 0.6, ya + 3 * l / 4 - 0.5, xa + px + 0.6, ya + 3 * l / 4 + 0.5)
+            if j + 1 < ny:
+                s.box("m3", xa + w / 4 - 0.5, ya + l, xa + w / 4 + 0.5, ya + py)
+                s.box("m4", xa + 3 * w / 4 - 0.5, ya + l - 0.6, xa + 3 * w / 4 + 0.5, ya + py + 0.6)
+
+    # stubs of the bottom unit in the last column
+    xa = x0 + px * (nx - 1)
+    xbt = xa + 0.2
+    s.box("m3", xbt - 0.2, 0.0, xbt + 0.2, y0)
+    xtp = max(xa + w - 0.5, xbt + 1.4)
+    s.box("m4", xtp - 0.2, 0.4, xtp + 0.2, y0 + 0.5)
+    v3(s, xtp, 0.6)
+    d.terms[bot] = (xbt, y0 - 0.4)
+    d.terms[top] = (xtp, 0.6)
+    d.w = x0 + px * nx - gap + 1.8
+    d.y0 = 0.0
+    d.y1 = y0 + py * ny - gap + 1.8
+    return d
+
+
+def tia():
+    n, p = "n", "p"
+    leak = ["vsw", "nlk1", "nlk2", "nlk3", "nlk4", "vss"]
+    clamp = ["nc0", "nc1", "nc2", "nc3", "vgc", "vss"]
+
+    rows = [
+        # follower sink and its mirror. The ring keeps the middle of the
+        # 48 um array within 15 um of a p-tap (LU.2).
+        Row("n", [fet("xmnw", n, "npw", "isw", "vss", "vss", 20, 0.3),
+                  fet("xmsd", n, "isw", "isw", "vss", "vss", 20, 0.3),
+                  fet("xmsk", n, "fb", "isw", "vss", "vss", 800, 0.3, 80)],
+            guard="vss"),
+        # cascode bypass and feedback capacitors
+        Row("c", [mim("xccas", "vcas", "vss", 20, 20),
+                  mim("xcz", "nz", "fb", 2.2, 2.2),
+                  mim("xclf", "iin", "nlf", 24, 24)]),
+        # header, bleed, pedestal and start-up clamp
+        Row("p", [fet("xmhd", p, "nd3", "enb", "vdd", "vdd", 400, 0.5, 20),
+                  fet("xmbl", p, "n1", "nps", "vdd", "vdd", 576, 1, 16),
+                  fet("xmped", p, "iin", "npw", "vdd", "vdd", 56, 1, 2),
+                  fet("xmoc", p, "vss", "vgc", "iin", "vdd", 200, 0.15, 20)]),
+        # gain stage, input clamps and shunt switch in the guard ring
+        Row("n", [fet("xmni", n, "enb", "en", "vss", "vss", 1, 0.15),
+                  fet("xmcz", n, "vgc", "enb", "vss", "vss", 1, 0.15),
+                  fet("xmnr", n, "ib", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmnm", n, "npd", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmsw", n, "nsw", "vsw", "vss", "vss", 160, 0.15, 16),
+                  fet("xmcl", n, "iin", "enb", "vss", "vss", 20, 0.15, 2),
+                  fet("xmdc", n, "iin", "iin", "fb", "vss", 10, 0.15),
+                  fet("xt1", n, "n1", "iin", "vss", "vss", 200, 0.15, 20),
+                  fet("xt2", n, "vo", "vcas", "n1", "vss", 120, 0.15, 12)],
+            guard="vss"),
+        # shunt, feedback and load resistors
+        Row("r", [res("xrsh", "nsh", "nsw", 20, 2.4),
+                  res("xrz", "iin", "nz", 1, 2.1),
+                  res("xrf", "iin", "fb", 1, 5),
+                  res("xrl", "vdd", "vo", 4, 4.9)]),
+        # follower and the devices on its body
+        Row("n", [fet("xmse", n, "nse", "vagc", "fb", "fb", 8, 0.5),
+                  fet("xmlf", n, "nlf", "vagc", "fb", "fb", 20, 0.15, 2),
+                  fet("xmagc", n, "iin", "vagc", "fb", "fb", 60, 0.15, 6),
+                  fet("xt3", n, "nd3", "vo", "fb", "fb", 400, 0.15, 40)],
+            iso=("fb", "vdd")),
+        # shunt capacitor, 16 units on one stub each for vo and nsh
+        Row("c", [mim_array("xcsh", "vo", "nsh", 25, 25, 2, 8)]),
+        # switch leak, cascode resistor and clamp divider
+        Row("r", [res("xrlk%d" % (i + 1), leak[i], leak[i + 1], 0.35, 21.4) for i in range(5)]
+            + [res("xrc", "vcas", "nc", 0.35, 10)]
+            + [res("xrc%d" % (i + 1), clamp[i], clamp[i + 1], 0.35, 20.5) for i in range(5)]),
+        # mirrors
+        Row("n", [fet("xmnd", n, "vsw", "vsw", "vss", "vss", 4, 1),
+                  fet("xmnc", n, "nc", "nc", "vss", "vss", 10, 0.15),
+                  fet("xmnb2", n, "nps", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmnb", n, "nps", "isw", "vss", "vss", 10, 0.3)]),
+        Row("p", [fet("xmpse", p, "nse", "nse", "vdd", "vdd", 32, 0.15, 4),
+                  fet("xmpsm", p, "vsw", "nse", "vdd", "vdd", 32, 0.15, 4),
+                  fet("xmpk", p, "nps", "nse", "vdd", "vdd", 128, 0.15, 16),
+                  fet("xmps", p, "nps", "nps", "vdd", "vdd", 16, 1),
+                  fet("xmpx2", p, "nps", "en", "vdd", "vdd", 1, 0.15),
+                  fet("xmpd", p, "npd", "npd", "vdd", "vdd", 16, 1),
+                  fet("xmpx1", p, "npd", "en", "vdd", "vdd", 1, 0.15),
+                  fet("xmpc", p, "vcas", "npd", "vdd", "vdd", 16, 1),
+                  fet("xmpi", p, "enb", "en", "vdd", "vdd", 2, 0.15),
+                  fet("xmcp", p, "nc0", "enb", "vdd", "vdd", 2, 0.15),
+                  fet("xmpw", p, "npw", "npw", "vdd", "vdd", 32, 1),
+                  fet("xmpx3", p, "npw", "en", "vdd", "vdd", 1, 0.15)]),
+        # pedestal bypass
+        Row("c", [mim_array("xcpw", "npw", "vdd", 20, 20, 2, 2)]),
+    ]
+    return rows, ["iin", "vo", "vagc", "en", "ib", "isw", "vdd", "vss"]
+
+
+CELLS = {"s2d": s2d, "tia": tia}
 
 
 def main(argv):

@@ -88,8 +88,11 @@ xmpx3 npw  en   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmped iin  npw  vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * the mirror gate is bypassed, since through xmped's gate-drain capacitance iin
 * otherwise moved the pedestal current and put a 1.3 dB dip near 100 MHz in the
-* transimpedance
-xcpw  npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* transimpedance. 40 um square as four units.
+xcpw1 npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcpw2 npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcpw3 npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcpw4 npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
 * Gain shunt
@@ -97,7 +100,23 @@ xcpw  npw  vdd  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 60 ohm on vo above 130 MHz, switched to ground by the AGC voltage. The series
 * capacitor keeps it free of DC current, and it only has to act near the loop's
 * crossover, so the loop's Q holds as Rf falls.
-xcsh  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 100 um square as 16 units, since a MIM plate over 40 um a side breaks capm.6
+xcsh1  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh2  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh3  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh4  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh5  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh6  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh7  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh8  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh9  vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh10 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh11 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh12 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh13 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh14 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh15 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsh16 vo   nsh  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrsh  nsh  nsw  vss sky130_fd_pr__res_high_po w=20 l=2.4
 xmsw  nsw  vsw  vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 * the switch's gate follows a sense device beside the AGC device (gate vagc, source and body
@@ -110,8 +129,12 @@ xmpsm vsw  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64
 * on drove n1 to VDD and cost 0.24 UI of pulse width at 1.4 mA, ss and -40 C.
 xmpk  nps  nse  vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.6 ps=132.6
 xmnd  vsw  vsw  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* holds the switch off against the PMOS leakage at ff and 105 C
-xrlk  vsw  vss  vss sky130_fd_pr__res_high_po w=0.35 l=107
+* holds the switch off against the PMOS leakage at ff and 105 C, 107 um as five units
+xrlk1 vsw  nlk1 vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+xrlk2 nlk1 nlk2 vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+xrlk3 nlk2 nlk3 vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+xrlk4 nlk3 nlk4 vss sky130_fd_pr__res_high_po w=0.35 l=21.4
+xrlk5 nlk4 vss  vss sky130_fd_pr__res_high_po w=0.35 l=21.4
 
 * ------------------------------------------------------------------------------
 * Input clamp
@@ -137,22 +160,5 @@ xmcz  vgc  enb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * photocurrent into the sink until the gain control arrives. Its body sits on
 * vss, so the body effect keeps it off while fb sits 0.4 V below iin at ff and 105 C.
 xmdc  iin  iin  fb   vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-xwvo  vo   vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwfb  fb   vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwin  iin  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* p-well on fb holding T3, the AGC devices and the sense device (about 330 um2 of
-* devices, 34 um by 16 um with taps), in a deep n-well of 40 um by 22 um on vdd.
-* The junction is estimated as a linear capacitor (0.19 pF, its value at ss and
-* 1.2 V of reverse bias), because in a transient the kit's pw2dn diode gives charge
-* currents in steps of tens of uA. Those pumped fb toward VDD while the follower
-* was off at wake-up under light, and the time step collapsed. The deep n-well to
-* substrate junction (0.11 pF) is a capacitor for the same reason, since its kit
-* diode made the trapezoidal step ring after the supply ramp.
-xwpw  fb   vdd  sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xwdn  vss  vdd  sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 .ends tia
