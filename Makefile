@@ -10,6 +10,7 @@ CONFIG := signoff/magelin.toml
 all: build
 
 include make/sequencer.mk
+include make/layout.mk
 include make/records.mk
 include make/sd.mk
 
@@ -36,13 +37,18 @@ sim: build
 # ------------------------------------------------------------------------------
 # Whole check
 # ------------------------------------------------------------------------------
-test: build pytest signoff
+test: build pex pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run $(CONFIG)
+# every configuration runs, and the target fails if any of them failed
+signoff: build pex
+	status=0; \
+	for config in $(DRAWN:%=signoff/%.toml) $(CONFIG); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -38,6 +38,8 @@ TRACK_W = 0.4
 POWER_W = 1.2
 STUB_W = 0.4
 STUB_PITCH = 0.9
+TRACK_GAP = 1.0
+TRUNK_PITCH = 2.0
 POWER = ("vdd", "vss")
 
 
@@ -137,12 +139,14 @@ def stub_xs(nets, x0, width):
     return xs
 
 
-def mos(name, kind, l, fw, gates, cols, body, dummies=False, bars=None):
+def mos(name, kind, l, fw, gates, cols, body, dummies=False, bars=None, thin=()):
     """Fingers of one or more devices in one diffusion.
 
     gates: the gate net of each finger; cols: the net of each of the nf + 1
     source and drain columns; body: the tap net at both ends; bars: the order
-    of the M2 bars under the diffusion, nearest first.
+    of the M2 bars under the diffusion, nearest first; thin: column nets
+    strapped on li alone along the finger, which cuts their coupling to the
+    next column to a fifth where the finger's current allows the drop.
     """
     d = Dev(name, kind)
     s = d.s
@@ -187,8 +191,14 @@ def mos(name, kind, l, fw, gates, cols, body, dummies=False, bars=None):
     # columns: licons, li, mcons and an M1 strip down to the net's bar
     for x, n in list(zip(xcol, cols)) + [(xt, body) for xt in xtap]:
         lb, lt = licon_col(s, x, 0.06, fw - 0.06)
-        mb, mt = mcon_col(s, x, lb - 0.08, lt + 0.08)
         yb = ybar[n]
+        if n in thin and x in xcol:
+            # li alone along the finger, M1 only from below the diffusion
+            s.box("li", x - 0.085, -0.435, x + 0.085, lb)
+            sq(s, "mcon", x, -0.35, 0.17)
+            mt = -0.205
+        else:
+            mb, mt = mcon_col(s, x, lb - 0.08, lt + 0.08)
         s.box("m1", x - 0.13, yb - 0.16, x + 0.13, mt)
         v1(s, x, yb)
     for n, yb in ybar.items():
@@ -231,11 +241,11 @@ def mos(name, kind, l, fw, gates, cols, body, dummies=False, bars=None):
     return d
 
 
-def fet(name, kind, d, g, s_, b, w, l, nf=1):
+def fet(name, kind, d, g, s_, b, w, l, nf=1, thin=()):
     """A plain device: fingers alternate source and drain, source outermost."""
     fw = round(w / nf / G) * G
     cols = [s_ if i % 2 == 0 else d for i in range(nf + 1)]
-    return mos(name, kind, l, fw, [g] * nf, cols, b)
+    return mos(name, kind, l, fw, [g] * nf, cols, b, thin=thin)
 
 
 def res(name, a, b, w, l):
@@ -369,8 +379,28 @@ def tap_ring(s, x1, y1, x2, y2, kind, ports):
     return yc
 
 
-def build(name, rows, ports, trunk_side=None):
-    """Places the rows bottom up, routes every stub and writes the cell."""
+def shielded(nets, fast):
+    """Order of tracks or trunks: the fast nets first, each followed by a
+    supply where one is left, so no two fast nets run side by side."""
+    quiet = [n for n in nets if n not in fast and n not in POWER]
+    power = [n for n in POWER if n in nets]
+    order = []
+    for n in fast:
+        if n in nets:
+            order.append(n)
+            if power:
+                order.append(power.pop(0))
+            elif quiet:
+                order.append(quiet.pop(0))
+    return order + power + quiet
+
+
+def build(name, rows, ports, fast=()):
+    """Places the rows bottom up and routes every stub.
+
+    fast: nets whose trunks go nearest the rows, in that order, so their
+    tracks are shortest.
+    """
     top = Shapes()
     # first pass: heights of channels need their track counts, which depend on
     # the stubs, which do not depend on y; so place x first.
@@ -410,8 +440,8 @@ def build(name, rows, ports, trunk_side=None):
             if n not in nets_in[i]:
                 nets_in[i].append(n)
                 count[n] = count.get(n, 0) + 1
-    trunk_nets = sorted(n for n, c in count.items() if c > 1 or n in ports)
-    xtrunk = {n: width + 1.0 + 1.2 * i for i, n in enumerate(trunk_nets)}
+    trunk_nets = shielded(sorted(n for n, c in count.items() if c > 1 or n in ports), fast)
+    xtrunk = {n: width + 1.0 + TRUNK_PITCH * i for i, n in enumerate(trunk_nets)}
     tracks = {}
     y = 0.0
     ybot = {}
@@ -419,11 +449,11 @@ def build(name, rows, ports, trunk_side=None):
         # channel under row i
         yc = {}
         y += 1.0
-        for n in nets_in[i]:
+        for n in shielded(nets_in[i], fast):
             tw = POWER_W if n in POWER else TRACK_W
             y += tw / 2
             yc[n] = (y, tw)
-            y += tw / 2 + 0.5
+            y += tw / 2 + TRACK_GAP
         y += 1.0
         margin = 0.0
         if r.guard:
@@ -708,51 +738,49 @@ def tia():
         # 48 um array within 15 um of a p-tap (LU.2).
         Row("n", [fet("xmnw", n, "npw", "isw", "vss", "vss", 20, 0.3),
                   fet("xmsd", n, "isw", "isw", "vss", "vss", 20, 0.3),
-                  fet("xmsk", n, "fb", "isw", "vss", "vss", 800, 0.3, 80)],
+                  fet("xmsk", n, "fb", "isw", "vss", "vss", 800, 0.3, 80, thin=["vss"])],
             guard="vss"),
-        # cascode bypass and feedback capacitors
-        Row("c", [mim("xccas", "vcas", "vss", 20, 20),
-                  mim("xcz", "nz", "fb", 2.2, 2.2),
-                  mim("xclf", "iin", "nlf", 24, 24)]),
-        # header, bleed, pedestal and start-up clamp
-        Row("p", [fet("xmhd", p, "nd3", "enb", "vdd", "vdd", 400, 0.5, 20),
-                  fet("xmbl", p, "n1", "nps", "vdd", "vdd", 576, 1, 16),
-                  fet("xmped", p, "iin", "npw", "vdd", "vdd", 56, 1, 2),
-                  fet("xmoc", p, "vss", "vgc", "iin", "vdd", 200, 0.15, 20)]),
-        # gain stage, input clamps and shunt switch in the guard ring
-        Row("n", [fet("xmni", n, "enb", "en", "vss", "vss", 1, 0.15),
-                  fet("xmcz", n, "vgc", "enb", "vss", "vss", 1, 0.15),
-                  fet("xmnr", n, "ib", "ib", "vss", "vss", 5, 0.5),
-                  fet("xmnm", n, "npd", "ib", "vss", "vss", 5, 0.5),
-                  fet("xmsw", n, "nsw", "vsw", "vss", "vss", 160, 0.15, 16),
-                  fet("xmcl", n, "iin", "enb", "vss", "vss", 20, 0.15, 2),
-                  fet("xmdc", n, "iin", "iin", "fb", "vss", 10, 0.15),
+        # everything on iin, n1 and vo's low side in one ring, the input at
+        # the right end next to the trunks
+        Row("n", [fet("xmsw", n, "nsw", "vsw", "vss", "vss", 160, 0.15, 16, thin=["vss"]),
+                  res("xrsh", "nsh", "nsw", 20, 2.4),
+                  res("xrl", "vdd", "vo", 4, 4.9),
+                  fet("xt2", n, "vo", "vcas", "n1", "vss", 120, 0.15, 12),
                   fet("xt1", n, "n1", "iin", "vss", "vss", 200, 0.15, 20),
-                  fet("xt2", n, "vo", "vcas", "n1", "vss", 120, 0.15, 12)],
-            guard="vss"),
-        # shunt, feedback and load resistors
-        Row("r", [res("xrsh", "nsh", "nsw", 20, 2.4),
+                  mim("xcz", "nz", "fb", 2.2, 2.2),
                   res("xrz", "iin", "nz", 1, 2.1),
                   res("xrf", "iin", "fb", 1, 5),
-                  res("xrl", "vdd", "vo", 4, 4.9)]),
+                  fet("xmdc", n, "iin", "iin", "fb", "vss", 10, 0.15),
+                  fet("xmcl", n, "iin", "enb", "vss", "vss", 20, 0.15, 2, thin=["vss"]),
+                  fet("xmbl", p, "n1", "nps", "vdd", "vdd", 576, 1, 16),
+                  fet("xmped", p, "iin", "npw", "vdd", "vdd", 56, 1, 2),
+                  fet("xmoc", p, "vss", "vgc", "iin", "vdd", 200, 0.15, 20, thin=["vss"]),
+                  mim("xclf", "iin", "nlf", 24, 24)],
+            guard="vss"),
         # follower and the devices on its body
         Row("n", [fet("xmse", n, "nse", "vagc", "fb", "fb", 8, 0.5),
                   fet("xmlf", n, "nlf", "vagc", "fb", "fb", 20, 0.15, 2),
-                  fet("xmagc", n, "iin", "vagc", "fb", "fb", 60, 0.15, 6),
-                  fet("xt3", n, "nd3", "vo", "fb", "fb", 400, 0.15, 40)],
+                  fet("xt3", n, "nd3", "vo", "fb", "fb", 400, 0.15, 40, thin=["nd3"]),
+                  fet("xmagc", n, "iin", "vagc", "fb", "fb", 60, 0.15, 6)],
             iso=("fb", "vdd")),
         # shunt capacitor, 16 units on one stub each for vo and nsh
-        Row("c", [mim_array("xcsh", "vo", "nsh", 25, 25, 2, 8)]),
+        Row("c", [mim("xccas", "vcas", "vss", 20, 20),
+                  mim_array("xcsh", "vo", "nsh", 25, 25, 4, 4)]),
         # switch leak, cascode resistor and clamp divider
         Row("r", [res("xrlk%d" % (i + 1), leak[i], leak[i + 1], 0.35, 21.4) for i in range(5)]
             + [res("xrc", "vcas", "nc", 0.35, 10)]
             + [res("xrc%d" % (i + 1), clamp[i], clamp[i + 1], 0.35, 20.5) for i in range(5)]),
-        # mirrors
-        Row("n", [fet("xmnd", n, "vsw", "vsw", "vss", "vss", 4, 1),
+        # enable, mirrors and clamp gate
+        Row("n", [fet("xmni", n, "enb", "en", "vss", "vss", 1, 0.15),
+                  fet("xmcz", n, "vgc", "enb", "vss", "vss", 1, 0.15),
+                  fet("xmnr", n, "ib", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmnm", n, "npd", "ib", "vss", "vss", 5, 0.5),
+                  fet("xmnd", n, "vsw", "vsw", "vss", "vss", 4, 1),
                   fet("xmnc", n, "nc", "nc", "vss", "vss", 10, 0.15),
                   fet("xmnb2", n, "nps", "ib", "vss", "vss", 5, 0.5),
                   fet("xmnb", n, "nps", "isw", "vss", "vss", 10, 0.3)]),
-        Row("p", [fet("xmpse", p, "nse", "nse", "vdd", "vdd", 32, 0.15, 4),
+        Row("p", [fet("xmhd", p, "nd3", "enb", "vdd", "vdd", 400, 0.5, 20),
+                  fet("xmpse", p, "nse", "nse", "vdd", "vdd", 32, 0.15, 4),
                   fet("xmpsm", p, "vsw", "nse", "vdd", "vdd", 32, 0.15, 4),
                   fet("xmpk", p, "nps", "nse", "vdd", "vdd", 128, 0.15, 16),
                   fet("xmps", p, "nps", "nps", "vdd", "vdd", 16, 1),
@@ -767,7 +795,8 @@ def tia():
         # pedestal bypass
         Row("c", [mim_array("xcpw", "npw", "vdd", 20, 20, 2, 2)]),
     ]
-    return rows, ["iin", "vo", "vagc", "en", "ib", "isw", "vdd", "vss"]
+    fast = ["iin", "fb", "vo", "n1", "nlf", "nsh", "nz"]
+    return rows, ["iin", "vo", "vagc", "en", "ib", "isw", "vdd", "vss"], fast
 
 
 
@@ -777,8 +806,10 @@ CELLS = {"s2d": s2d, "agcdet": agcdet, "tia": tia}
 def main(argv):
     names = argv[1:] or list(CELLS)
     for name in names:
-        rows, ports = CELLS[name]()
-        top, labels = build(name, rows, ports)
+        cell = CELLS[name]()
+        rows, ports = cell[0], cell[1]
+        fast = cell[2] if len(cell) > 2 else ()
+        top, labels = build(name, rows, ports, fast)
         write(name, top, labels, os.path.join("build", "gds", name + ".gds"))
         print("layout: wrote build/gds/%s.gds" % name)
 
