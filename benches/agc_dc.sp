@@ -27,7 +27,7 @@ xdut  vo vagc en ib isw vdd 0 agcdet
 * vo swept down through the threshold. The net current into vagc turns from
 * the 1 uA discharge to the pump's 10 uA; the pair is balanced where it reaches
 * 4 uA, half the tail less the discharge.
-.dc vvo 1.98 0.6 -0.5m
+.dc vvo 1.98 0.6 -1m
 
 .control
 run

@@ -488,3 +488,95 @@ at the locked corners.
        asserted with 15 mV to 49 mV
    * - eye
      - Not run on the final netlists, and listed in signoff/pending
+
+8 Review of the drawn core
+==========================
+
+The amplifier, its gain-control detector and the converter are drawn by
+layout/core.py (`make layout`) in rows of devices. Every terminal drops a
+vertical M3 stub into a channel of M2 tracks under its row, and nets that
+reach several channels rise on M3 trunks beside the rows. The layout gives
+the matching that the plan asks for:
+
+* the converter pair and the detector's comparator pair are each one
+  diffusion in A B B A order, two fingers a unit, with dummy poly at both
+  ends;
+* the replica's four load units and four Rf units each lie in a row of equal
+  units with a dummy unit at each end, both of whose heads are on vss;
+* T3 and the devices on its body (xmagc, xmlf, xmse) sit in a p-well in deep
+  n-well tied to fb, with an n-well ring and n-tap on vdd, and the replica's
+  follower xr3 likewise on rfb;
+* the input devices and the follower's sink lie inside p-tap guard rings on
+  vss;
+* MIM capacitors are units of at most 40 um on a side (shunt 16 of 25 um,
+  pedestal bypass 4 of 20 um, detector integrator 4 of 35.5 um), and
+  resistors longer than about 22 um are series units, both repeated as
+  instances in the schematics.
+
+Each cell has a configuration of kind analog (signoff/tia.toml,
+signoff/agcdet.toml, signoff/s2d.toml) with one row on it alone, and each
+passed DRC (the kit's KLayout deck and Magic's full rules), LVS and its row in
+run G, the whole of .ci/run on the final commit (README, section 3). The planted
+layout fault follower_well, the follower row drawn without its isolated
+p-well, was caught by LVS in the same run. The receiver's rows simulate the
+extractions through the models configuration. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Row
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The amplifier's dark bandwidth alone fell from 1.15 GHz to 0.76 GHz at
+       tt and from 0.97 GHz to 0.65 GHz at ss and 105 C on the first
+       extraction. The capacitance is spread over many nets (failure note 42).
+     - Misses tia_dark_bandwidth
+     - Shielded tracks and trunks and li straps brought tt to 0.82 GHz. The
+       row stays open at 0.66 GHz (tia_ac, ss and 105 C). The 14 uA eye at
+       that corner kept 466 mV and 0.82 UI.
+     - tia_alone, tia_ac and eye at ss and 105 C (signoff sim)
+   * - L2
+     - Magic writes a transistor for every finger, 319 in the amplifier
+       against 74 (failure note 43).
+     - Run time
+     - scripts/merge_fingers.py merges them, within 0.4% of the unmerged
+       bandwidth.
+     - tests/test_merge_fingers.py; pex of each configuration (run G)
+   * - L3
+     - The comparator pair's drains sit at VDD and at the pump's PMOS diode,
+       so the short channel's drain-induced barrier lowering balances the
+       pair 92 mV to 127 mV below rvo. Against the pump's 1:10 ratio the
+       detector trips between 6 mV below and 44 mV above rvo over the
+       corners (agc_dc, extraction).
+     - Moves the held swing up to a quarter
+     - Kept, and held within 50 mV by the row agc_threshold. A matching
+       diode on the other drain would move the held swing of every
+       gain-control row, so it was not made at this stage.
+     - agc_threshold (run G)
+   * - L4
+     - The converter's bandwidth into limiter 1 was 2.79 GHz on the schematic
+       and 2.20 GHz on the first extraction at tt, with 8.5 fF between the
+       outputs from their adjacent bars.
+     - Converter's share of the chain's bandwidth
+     - The tail's bar now lies between the outputs, and the loads sit beside
+       the pair: 2.47 GHz at tt, 1.95 GHz at ss and 105 C. The plan's block
+       figure of 3.5 GHz stays printed as a stretch row.
+     - s2d_bandwidth (run G)
+   * - L5
+     - The follower's sink, one diffusion of 48 um, failed Magic's latch-up
+       rule LU.2 (failure note 41).
+     - DRC
+     - Guard ring.
+     - drc of tia (run G)
+
+The receiver's worst corners were then run on the extractions, one bench at
+a time (signoff sim, on the commit of this section): the 14 uA eye at ss and
+105 C (466 mV, 0.82 UI, no error), the 1.4 mA eye at ss and -40 C (no error,
+pulse-width distortion 0.094 UI, stability_agc 18.3%), wakeup at ss and
+-40 C (0.087 us and 0.95 us), sd at ss and -40 C (all four rows met), noise at
+ss and 105 C (0.316 uA), stability_offset at ss and -40 C (0.79%) and
+stability_tia at ss and 105 C (1.79 dB).

@@ -410,3 +410,66 @@ threshold and 4.7 uA 11.2 mV over it, and sd_low and sd_release_4u7 failed
 place of 2.93 um, with the bottom resistor shortened to keep the total and the
 replica's input level, which raises both taps 2.7 dB. Release at 4 uA then has
 16.7 mV of margin there nominally and 6.0 mV in the worst of eight samples.
+
+40. First DRC run of the layout script
+======================================
+
+The first converter drawn by layout/core.py had two kinds of error. The mcons
+of a source or drain column were spaced on their own pitch and ran 0.05 um
+past the li column's end on fingers of 5 um (ct.4, KLayout deck), and the
+body taps were 0.34 um wide, which leaves the licon 0.085 um of tap on each
+side where licon.7 needs 0.12 um in one direction (Magic). The mcons are now
+placed inside the li column's extent and the taps are 0.41 um wide. Both
+checks of signoff/s2d.toml then passed.
+
+41. Latch-up rule on the follower's sink
+========================================
+
+The sink xmsk is a single diffusion of 80 fingers, 48 um long, with body
+taps only at its ends, so its middle lay more than 15 um from a p-tap and
+Magic reported 31 LU.2 errors. Its row is now inside a p-tap guard ring on vss.
+
+42. Amplifier bandwidth after extraction
+========================================
+
+The drawn amplifier's dark bandwidth alone (tia_alone, signoff sim on the
+extraction) was 0.76 GHz at tt and 0.65 GHz at ss, 1.62 V and 105 C, against
+1.15 GHz and 0.97 GHz for the schematic. Removing the extracted capacitors
+one by one from the tt deck showed no single cause. The largest were 36 fF
+between iin and fb (parallel tracks and trunks, which acts as extra
+capacitance across Rf), 176 fF from the shunt array's bottom plates on nsh
+(in series with 20 pF it loads vo whenever the switch is off), about 70 fF on
+iin and 140 fF on fb to vss, mostly the metal between the source and drain
+columns of the large multi-finger devices (xmoc, xmsk, xt3), and the wiring
+on vo, nlf and nz. With every extracted capacitor removed the deck gave the
+schematic's figure. Gathering every device on iin into one ringed row changed
+nothing (0.76 GHz to 0.75 GHz). Three changes were then made and measured
+(tia_alone):
+
+1. Each channel's tracks and the trunks alternate fast nets (iin, fb, vo, n1,
+   nlf, nsh, nz) with the supplies, so no two fast nets run side by side:
+   0.75 GHz to 0.81 GHz at tt, and iin to fb fell from 36 fF to 20 fF.
+2. The low-current side of the largest devices (xmsk, xmoc, xmcl, xmsw and
+   T3's drain) is strapped on li alone along the finger: 0.81 GHz to
+   0.82 GHz at tt.
+3. Half and a quarter of the shunt array, tried on the extracted deck at ss,
+   1.62 V and 105 C with its bottom-plate capacitance scaled alike: 0.70 GHz
+   to 0.73 GHz and 0.75 GHz, so it was not drawn.
+
+The remaining loss is the capacitance of a drawn layout of these device
+sizes. Reaching 0.9 GHz at ss and 105 C would need about 30% more loop
+gain-bandwidth, which means a new amplifier design. The row
+tia_dark_bandwidth stays open with its best figure, 0.66 GHz at ss and 105 C
+(tia_ac). The 14 uA eye at that corner kept 466 mV and 0.82 UI on the
+extraction (eye, signoff sim).
+
+43. Magic writes a transistor for every finger
+==============================================
+
+The amplifier's extraction held 319 transistors against the schematic's 74,
+and the receiver decks grew accordingly. scripts/merge_fingers.py merges
+fingers with the same model, length and nets into one device with nf, which
+is how the schematic states them, and keeps every extracted capacitor. The
+dark bandwidth of the amplifier alone moved from 0.819 GHz to 0.822 GHz at tt
+(tia_alone), and signoff's pex check accepts the merged netlist as the
+project's own.

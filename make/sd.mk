@@ -10,7 +10,7 @@ sd-records: $(SD_RECORD)
 
 # The ramp runs about 5 minutes at each corner, so it stays out of CI. The
 # figures also land in build/signoff/sd_ramp/spec/values.csv.
-$(SD_RECORD): benches/sd_ramp.sp benches/prbs7.inc $(wildcard spice/*.spice)
+$(SD_RECORD): benches/sd_ramp.sp benches/prbs7.inc $(wildcard spice/*.spice) $(DRAWN:%=build/pex/%.spice)
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) sd_ramp --corner $(SD_CORNERS) --samples 0 -j 2 \
 	    --out build/signoff/sd_ramp > $@.part
