@@ -487,7 +487,34 @@ at the locked corners.
      - 4 uA after 14 uA released with 20 mV to 47 mV of margin, 14 uA
        asserted with 15 mV to 49 mV
    * - eye
-     - Not run on the final netlists, and listed in signoff/pending
+     - Not run in this first pass
+
+The same runs were repeated on commit d332fac (`make crossings`), with the
+amplifier, detector and converter simulated as their merged extractions and
+the other blocks as schematics. No block stopped working, and no row failed
+there that is met at the locked corners. The amplifier's dark bandwidth is
+open at every corner (failure note 42).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Result at the four crossing corners, on the extractions
+   * - la_ac
+     - Unchanged blocks, the same figures as above
+   * - osc_step
+     - Overshoot 0.15% to 0.99%
+   * - startup
+     - 0 us, 21.5 mA to 35.3 mA
+   * - tia_ac
+     - Peaking 1.98 dB at most (ss, 1.62 V and -40 C with low resistors),
+       dark bandwidth 0.66 GHz to 0.83 GHz
+   * - sd
+     - 4 uA after 14 uA released with 21 mV to 49 mV of margin, 14 uA
+       asserted with 9.7 mV to 38 mV
+   * - eye
+     - 14 uA: 454 mV to 597 mV and 0.82 UI to 0.87 UI, no bit error
 
 8 Review of the drawn core
 ==========================
@@ -572,11 +599,20 @@ extractions through the models configuration. The findings are listed below.
      - DRC
      - Guard ring.
      - drc of tia (run G)
+   * - L6
+     - Dark to 1.6 mA data at ss and -40 C left 4 bit errors after 2 us on
+       the extractions, none on the schematic (failure note 44).
+     - Misses acq_errors
+     - A pump of twice the current left 2 errors and was not kept. The row
+       stays open.
+     - acq at ss and -40 C (signoff sim)
 
 The receiver's worst corners were then run on the extractions, one bench at
 a time (signoff sim, on the commit of this section): the 14 uA eye at ss and
 105 C (466 mV, 0.82 UI, no error), the 1.4 mA eye at ss and -40 C (no error,
-pulse-width distortion 0.094 UI, stability_agc 18.3%), wakeup at ss and
+pulse-width distortion 0.094 UI, stability_agc 18.3%), the mark-density eye at
+14 uA at ss and 105 C (no error, 0.76 UI), pd_light at ff and 105 C (iin
+inside the supply), wakeup at ss and
 -40 C (0.087 us and 0.95 us), sd at ss and -40 C (all four rows met), noise at
 ss and 105 C (0.316 uA), stability_offset at ss and -40 C (0.79%) and
 stability_tia at ss and 105 C (1.79 dB).

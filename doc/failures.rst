@@ -473,3 +473,16 @@ is how the schematic states them, and keeps every extracted capacitor. The
 dark bandwidth of the amplifier alone moved from 0.819 GHz to 0.822 GHz at tt
 (tia_alone), and signoff's pex check accepts the merged netlist as the
 project's own.
+
+44. Acquisition errors at ss and -40 C after extraction
+=======================================================
+
+Dark to 1.6 mA data at ss, 1.62 V and -40 C left 4 bit errors in the window
+from 2 us after the first light on the extracted cells (acq, signoff sim),
+where the schematic had none. The gain control had reached only 0.32 V by
+2 us, and the amplifier's lower bandwidth (note 42) closes the partly
+controlled eye sooner. A pump of twice the charge current, tried on a copy of
+the detector and its layout, reached 0.72 V by 2 us and still left 2 errors,
+so it was not kept. The row acq_errors stays open. Acquisition within 2 us
+needs the gain control to settle to a level rather than a duty cycle, the
+same change as the open density row.

@@ -167,7 +167,6 @@ def mos(name, kind, l, fw, gates, cols, body, dummies=False, bars=None, thin=())
     for g in gates:
         if g not in lev_nets:
             lev_nets.append(g)
-    nb = len(bar_nets)
     ybar = {n: -0.6 - 0.5 * i for i, n in enumerate(bar_nets)}
     ylev = {g: fw + 0.35 + 0.6 * i for i, g in enumerate(lev_nets)}
     nets = bar_nets + [g for g in lev_nets if g not in bar_nets]

@@ -6,6 +6,8 @@ from 14 uA to 1.4 mA peak-to-peak input because automatic gain control acts
 inside the transimpedance feedback. It is a hard macro with a power-down pin and
 a defined wake-up, built from hand-written SPICE blocks on nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, and a synthesised sequencer on sky130_fd_sc_hd.
+The amplifier, its gain-control detector and the converter are drawn by one
+klayout.db script, and every row simulates their extracted netlists.
 
 ## 1 Block diagram
 
@@ -118,19 +120,21 @@ and they are a record, not a timed test.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, rx_core and rx_top |
+| layout/ | the klayout.db script that draws tia, agcdet and s2d |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | benches/ | plain ngspice decks, one a bench |
-| scripts/ | the eye measurement, pattern generators, synthesis and gate-to-SPICE scripts |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items |
+| scripts/ | the eye measurement, pattern generators, synthesis, gate-to-SPICE, finger merging and layout view scripts |
+| signoff/ | the sign-off configurations (the receiver, and each drawn cell alone), their locked limits and the list of open items |
 | records/ | the configuration of the runs at the crossings of the ranges, kept out of CI |
-| make/ | the sequencer's build and the record targets |
+| make/ | the sequencer's build, the layout and extraction, and the record targets |
 | tests/ | pytest tests of the scripts, planted faults and their cases |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and small views of the drawn cells (made by make layout-png) |
 
 ## 5 Tools
 
-The project needs ngspice 45, Yosys with read_slang, Python 3 with numpy and
-pytest, GNU make, and the sky130A kit under PDK_ROOT. It also needs signoff,
+The project needs ngspice 45, Yosys with read_slang, Magic and netgen, Python 3
+with numpy and pytest, a Python with the klayout module (PYTHON_EXE, else
+python3), GNU make, and the sky130A kit under PDK_ROOT. It also needs signoff,
 the sign-off command installed on the machine, which runs every bench at the
 corners and holds every figure to the specification. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -140,7 +144,10 @@ on the list of open items in signoff/pending, which CI prints.
 |---|---|
 | make build | synthesises the sequencer and writes its SPICE, and the PRBS7 and mark-density sources |
 | make sim | the eye at 14 uA at the typical corner, and build/eye_tt_14u.png |
-| make test | the pytest tests, then `signoff run signoff/magelin.toml` whole |
+| make layout | draws build/gds/tia.gds, agcdet.gds and s2d.gds |
+| make pex | extracts each drawn cell through `signoff extract` and merges its fingers into build/pex |
+| make layout-png | the views doc/layout_tia.png, layout_agcdet.png and layout_s2d.png |
+| make test | the pytest tests, then `signoff run` of signoff/tia.toml, agcdet.toml, s2d.toml and magelin.toml, each whole |
 | make records | runs kept out of CI: the crossings of the ranges, acquisition and the mark-density eye at the other corners, and the SignalDetect ramp |
 
 CI runs `bash .ci/run`, which installs what it uses, prints signoff/pending,
