@@ -486,3 +486,16 @@ the detector and its layout, reached 0.72 V by 2 us and still left 2 errors,
 so it was not kept. The row acq_errors stays open. Acquisition within 2 us
 needs the gain control to settle to a level rather than a duty cycle, the
 same change as the open density row.
+
+45. SignalDetect missed 12 uA at ff and 105 C after extraction
+==============================================================
+
+On the extracted amplifier, detector and converter, 12 uA from no swing left
+the filter 2.2 mV under the assert threshold at ff, 1.98 V and 105 C, so
+sd_assert_12u failed there (run G), while release at 4.7 uA after 14 uA kept
+12.1 mV of margin at ss, 1.62 V and 105 C. The divider's units are now 4.1 um
+long in place of 4.45 um, with the bottom resistor lengthened to keep the
+total, which lowers both taps 0.7 dB. The sd bench at ff and ss and 105 C,
+with eight mismatch samples, then met every SignalDetect row, with 4.8 mV of
+margin at 12 uA, 7.6 mV at 4.7 uA and 8.0 mV in the worst sample at 4 uA
+(signoff sim).

@@ -55,14 +55,14 @@ xcf   sig_avg  vss                   sky130_fd_pr__cap_mim_m3_1 w=19   l=19
 * Tap a sets the assert level (7 units below refp) and tap b the release
 * level (6 units). Both are fractions of VDD.
 xrd1  vdd      refp     vss          sky130_fd_pr__res_high_po  w=1    l=135.7
-xrd2  refp     div1     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd3  div1     div2     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd4  div2     div3     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd5  div3     div4     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd6  div4     div5     vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd7  div5     tap_b    vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd8  tap_b    tap_a    vss          sky130_fd_pr__res_high_po  w=1    l=4.45
-xrd9  tap_a    div_bot  vss          sky130_fd_pr__res_high_po  w=1    l=1028.3
+xrd2  refp     div1     vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd3  div1     div2     vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd4  div2     div3     vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd5  div3     div4     vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd6  div4     div5     vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd7  div5     tap_b    vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd8  tap_b    tap_a    vss          sky130_fd_pr__res_high_po  w=1    l=4.1
+xrd9  tap_a    div_bot  vss          sky130_fd_pr__res_high_po  w=1    l=1030.75
 xmd1  div_bot  en       vss      vss sky130_fd_pr__nfet_01v8    w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * hysteresis select
