@@ -543,7 +543,7 @@ the matching that the plan asks for:
 Each cell has a configuration of kind analog (signoff/tia.toml,
 signoff/agcdet.toml, signoff/s2d.toml) with one row on it alone, and each
 passed DRC (the kit's KLayout deck and Magic's full rules), LVS and its row in
-run G, the whole of .ci/run on the final commit (README, section 3). The planted
+run H, the whole of .ci/run on the final commit (README, section 3). The planted
 layout fault follower_well, the follower row drawn without its isolated
 p-well, was caught by LVS in the same run. The receiver's rows simulate the
 extractions through the models configuration. The findings are listed below.
@@ -572,7 +572,7 @@ extractions through the models configuration. The findings are listed below.
      - Run time
      - scripts/merge_fingers.py merges them, within 0.4% of the unmerged
        bandwidth.
-     - tests/test_merge_fingers.py; pex of each configuration (run G)
+     - tests/test_merge_fingers.py; pex of each configuration (run H)
    * - L3
      - The comparator pair's drains sit at VDD and at the pump's PMOS diode,
        so the short channel's drain-induced barrier lowering balances the
@@ -583,7 +583,7 @@ extractions through the models configuration. The findings are listed below.
      - Kept, and held within 50 mV by the row agc_threshold. A matching
        diode on the other drain would move the held swing of every
        gain-control row, so it was not made at this stage.
-     - agc_threshold (run G)
+     - agc_threshold (run H)
    * - L4
      - The converter's bandwidth into limiter 1 was 2.79 GHz on the schematic
        and 2.20 GHz on the first extraction at tt, with 8.5 fF between the
@@ -592,13 +592,13 @@ extractions through the models configuration. The findings are listed below.
      - The tail's bar now lies between the outputs, and the loads sit beside
        the pair: 2.47 GHz at tt, 1.95 GHz at ss and 105 C. The plan's block
        figure of 3.5 GHz stays printed as a stretch row.
-     - s2d_bandwidth (run G)
+     - s2d_bandwidth (run H)
    * - L5
      - The follower's sink, one diffusion of 48 um, failed Magic's latch-up
        rule LU.2 (failure note 41).
      - DRC
      - Guard ring.
-     - drc of tia (run G)
+     - drc of tia (run H)
    * - L6
      - Dark to 1.6 mA data at ss and -40 C left 4 bit errors after 2 us on
        the extractions, none on the schematic (failure note 44).
@@ -606,6 +606,10 @@ extractions through the models configuration. The findings are listed below.
      - A pump of twice the current left 2 errors and was not kept. The row
        stays open.
      - acq at ss and -40 C (signoff sim)
+
+Run G, the whole of .ci/run on commit 43c8b8d, failed one row that was not on
+the open list, sd_assert_12u at ff and 105 C (failure note 45), and was
+repeated as run H after the SignalDetect window was lowered.
 
 The receiver's worst corners were then run on the extractions, one bench at
 a time (signoff sim, on the commit of this section): the 14 uA eye at ss and
