@@ -49,69 +49,89 @@ The macro rx_top has the ports below.
 
 ## 3 Results
 
-The table below is spec/table.md of run F, `bash .ci/run` in a fresh clone of
-commit 131a556 with an empty HOME, whose `make test` ran
-`signoff run signoff/magelin.toml` whole. Every figure comes from the
-schematic netlists, since no block is drawn yet. Rows that are missed or not
-measured stand in signoff/pending with their reasons, and the last line of run
-F was SIGNOFF OPEN, with both planted faults caught. The eye at 14 uA at the
-typical corner below was drawn by the make sim run of 2026-12-21 at 19:44 UTC,
-before this table's circuits.
+The table below is spec/table.md of run H, `bash .ci/run` in a fresh clone of
+commit f82c959 with an empty HOME, whose `make test` ran the pytest tests and
+`signoff run` of signoff/tia.toml, agcdet.toml, s2d.toml and magelin.toml, each
+whole. Every bench but la_ac simulates the amplifier, its gain-control
+detector and the converter as their extracted layouts (Magic's netlist with
+the fingers merged, `make pex`) and the other blocks as their schematics.
+la_ac holds only limiter and CML schematics. signoff marks a figure "on the
+schematic" whenever any block of its run is a schematic, so the status column
+reads that way for every row. Rows that are missed or not measured stand in
+signoff/pending with their reasons, and the last line of run H was SIGNOFF
+OPEN, with both planted circuit faults caught. The eye at 14 uA at the typical
+corner below was drawn by the make sim run of 2026-12-21 at 19:44 UTC, before
+this table's circuits and before any block was drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 14 uA to 1.4 mA, typical | at most 0 | 0 |  | tt ipp=14u | 0 | 0 | met on the schematic |
 | Bit errors, 14 uA to 1.4 mA | at most 0 | 0 |  | tt ipp=14u | 0 | 0 | met on the schematic |
-| Differential eye height at the far-end loads, 14 uA | at least 300 | 453.52 | mV | ss_cold ipp=14u | 453.52 | 683.92 | met on the schematic |
-| Eye width at the far-end loads, 14 uA | at least 0.6 | 0.8883 | UI | ss_hot ipp=14u | 0.8883 | 0.9311 | met on the schematic |
-| Eye height, 14 uA, mismatch | at least 300 | 435.4 | mV | ss_cold ipp=14u sample 1 | 435.4 | 700.39 | met on the schematic |
-| Eye width, 14 uA, mismatch | at least 0.6 | 0.6989 | UI | ss_cold ipp=14u sample 1 | 0.6989 | 0.9206 | met on the schematic |
-| Pulse-width distortion, 1.4 mA | at most 0.1 | 0.0537 | UI | ss_cold ipp=1.4m | 0.0341 | 0.0537 | met on the schematic |
-| Input-referred noise to 1 GHz, maximum gain, .noise estimate | at most 1 | 0.37373 | uA | ff_hot | 0.25537 | 0.37373 | met on the schematic |
-| SignalDetect level at 4 uA, fraction of VDD | at most 0.1 | 5.496e-05 |  | ff_hot ipp=4u | 2.7935e-07 | 5.496e-05 | met on the schematic |
+| Differential eye height at the far-end loads, 14 uA | at least 300 | 453.55 | mV | ss_cold ipp=14u | 453.55 | 684.4 | met on the schematic |
+| Eye width at the far-end loads, 14 uA | at least 0.6 | 0.8183 | UI | ss_hot ipp=14u | 0.8183 | 0.8889 | met on the schematic |
+| Eye height, 14 uA, mismatch | at least 300 | 427.24 | mV | ss_cold ipp=14u sample 1 | 427.24 | 728 | met on the schematic |
+| Eye width, 14 uA, mismatch | at least 0.6 | 0.7011 | UI | ss_cold ipp=14u sample 1 | 0.7011 | 0.8923 | met on the schematic |
+| Pulse-width distortion, 1.4 mA | at most 0.1 | 0.0935 | UI | ss_cold ipp=1.4m | 0.0183 | 0.0935 | met on the schematic |
+| Input-referred noise to 1 GHz, maximum gain, .noise estimate | at most 1 | 0.37891 | uA | ff_hot | 0.27262 | 0.37891 | met on the schematic |
+| SignalDetect level at 4 uA, fraction of VDD | at most 0.1 | 5.503e-05 |  | ff_hot ipp=4u | 3.6675e-07 | 5.503e-05 | met on the schematic |
 | SignalDetect level at 14 uA, fraction of VDD | at least 0.9 | 1 |  | ff_hot ipp=14u | 1 | 1 | met on the schematic |
-| SignalDetect level at 4 uA, mismatch | at most 0.1 | 6.016e-05 |  | ff_hot ipp=4u sample 8 | 2.5572e-07 | 6.016e-05 | met on the schematic |
-| SignalDetect level at 14 uA, mismatch | at least 0.9 | 1 |  | ff_hot ipp=14u sample 7 | 1 | 1 | met on the schematic |
-| Bias currents within 5% of final after power-down release, dark | at most 2 | 0.0885 | us | ss_hot | 0.065 | 0.0885 | met on the schematic |
-| Offset loop within 5 mV of final after power-down release, dark | at most 2 | 0.9261 | us | ss_cold | 0.7252 | 0.9261 | met on the schematic |
-| Supply power while receiving, typical | at most 60 | 51.401 | mW | tt ipp=1.4m | 51.401 | 51.401 | met on the schematic |
-| Power-down supply current at 105 C, dark | at most 10 | 2.4064 | uA | ff_hot temp=105 | 0.45776 | 2.4064 | met on the schematic |
-| Transimpedance peaking, gain control idle and fully on | at most 2 | 1.7813 | dB | ss_cold idc=0 | 0.22927 | 1.7813 | met on the schematic |
-| Gain-control voltage overshoot as data starts, 1.4 mA | at most 25 | 12.603 | % | ff_hot ipp=1.4m | 4.495 | 12.603 | met on the schematic |
+| SignalDetect level at 4 uA, mismatch | at most 0.1 | 6.316e-05 |  | ff_hot ipp=4u sample 8 | 3.1054e-07 | 6.316e-05 | met on the schematic |
+| SignalDetect level at 14 uA, mismatch | at least 0.9 | 1 |  | ff_hot ipp=14u sample 1 | 1 | 1 | met on the schematic |
+| Bias currents within 5% of final after power-down release, dark | at most 2 | 0.089 | us | ss_hot | 0.0656 | 0.089 | met on the schematic |
+| Offset loop within 5 mV of final after power-down release, dark | at most 2 | 1.8186 | us | ss_hot | 0.732 | 1.8186 | met on the schematic |
+| Supply power while receiving, typical | at most 60 | 51.322 | mW | tt ipp=1.4m | 51.322 | 51.322 | met on the schematic |
+| Power-down supply current at 105 C, dark | at most 10 | 2.3865 | uA | ff_hot temp=105 | 0.45772 | 2.3865 | met on the schematic |
+| Transimpedance peaking, gain control idle and fully on | at most 2 | 1.9479 | dB | ss_cold idc=0 | 0.31373 | 1.9479 | met on the schematic |
+| Gain-control voltage overshoot as data starts, 1.4 mA | at most 25 | 18.322 | % | ss_cold ipp=1.4m | 6.564 | 18.322 | met on the schematic |
 | Offset-loop overshoot on an input offset step | at most 25 | 0.78838 | % | ss_cold | 0.26461 | 0.78838 | met on the schematic |
 | Bias reference within 5% of final after the supply ramp | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Supply current after the supply ramp | at least 6 | 21.542 | mA | ss_cold | 21.542 | 44.783 | met on the schematic |
+| Supply current after the supply ramp | at least 6 | 21.512 | mA | ss_cold | 21.512 | 44.697 | met on the schematic |
 | Model transimpedance against transistors at 14, 140 and 1400 uA | at most 1.5 |  | dB |  |  |  | not measured |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Eye height, 1.6 mA | at least 300 | 434.5 | mV | ss_cold ipp=1.6m | 434.5 | 684.4 | met on the schematic (stretch) |
-| Eye width, 1.6 mA | at least 0.6 | 0.3381 | UI | ss_cold ipp=1.6m | 0.3381 | 0.8353 | missed on the schematic (stretch) |
-| Eye height, 14 uA, 125 C | at least 300 | 465.08 | mV | ss_cold ipp=14u temp=125 | 465.08 | 682.21 | met on the schematic (stretch) |
-| Eye width, 14 uA, 125 C | at least 0.6 | 0.8864 | UI | ss_cold ipp=14u temp=125 | 0.8864 | 0.9251 | met on the schematic (stretch) |
+| Eye height, 1.6 mA | at least 300 | 432.51 | mV | ss_cold ipp=1.6m | 432.51 | 684.29 | met on the schematic (stretch) |
+| Eye width, 1.6 mA | at least 0.6 | 0.3306 | UI | ss_cold ipp=1.6m | 0.3306 | 0.8317 | missed on the schematic (stretch) |
+| Eye height, 14 uA, 125 C | at least 300 | 465.26 | mV | ss_cold ipp=14u temp=125 | 465.26 | 682.87 | met on the schematic (stretch) |
+| Eye width, 14 uA, 125 C | at least 0.6 | 0.8192 | UI | ss_cold ipp=14u temp=125 | 0.8192 | 0.8881 | met on the schematic (stretch) |
 | Limiter stage gain, loaded by a stage | at least 3 | 2.5158 |  | ss_cold | 2.5158 | 2.8546 | missed on the schematic |
 | Limiter stage bandwidth, loaded by a stage | at least 3.5 | 2.7849 | GHz | ss_hot | 2.7849 | 4.5607 | missed on the schematic |
 | Limiter 3 bandwidth, loaded by the CML predriver | at least 3.5 | 3.9473 | GHz | ss_hot | 3.9473 | 6.6076 | met on the schematic |
 | SignalDetect level at 12 uA from no swing, fraction of VDD | at least 0.9 | 1 |  | ff_hot ipp=12u | 1 | 1 | met on the schematic |
-| SignalDetect level at 4.7 uA after 14 uA, fraction of VDD | at most 0.1 | 5.4912e-05 |  | ff_hot ipp=4.7u | 2.7085e-07 | 5.4912e-05 | met on the schematic |
+| SignalDetect level at 4.7 uA after 14 uA, fraction of VDD | at most 0.1 | 5.5001e-05 |  | ff_hot ipp=4.7u | 3.7131e-07 | 5.5001e-05 | met on the schematic |
 | Input excursion beyond the supply, 1.6 mA through power-down | at most 0 | 0 | mV | ss_cold | 0 | 0 | met on the schematic |
-| Amplifier bandwidth to vo, dark | at least 0.9 | 0.91144 | GHz | ss_hot idc=0 | 0.91144 | 1.1696 | met on the schematic |
+| Amplifier bandwidth to vo, dark | at least 0.9 | 0.65934 | GHz | ss_hot idc=0 | 0.65934 | 0.84038 | missed on the schematic |
 | Input excursion beyond the supply, dark to 1.6 mA | at most 0 | 0 | mV | ss_cold | 0 | 0 | met on the schematic |
-| Bit errors from 2 us after the first light, dark to 1.6 mA | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| Bit errors from 2 us after the first light, dark to 1.6 mA | at most 0 | 4 |  | ss_cold | 0 | 4 | missed on the schematic |
 | Bit errors, 14 uA, 40% to 60% ones | at most 0 | 0 |  | ss_hot ipp=14u | 0 | 0 | met on the schematic |
-| Bit errors, 1.4 mA, 40% to 60% ones | at most 0 | 8 |  | ss_cold ipp=1.4m | 8 | 8 | missed on the schematic |
-| Eye width, 14 uA, 40% to 60% ones | at least 0.6 | 0.8381 | UI | ss_hot ipp=14u | 0.8381 | 0.861 | met on the schematic |
-| Pulse-width distortion, 1.4 mA, 40% to 60% ones | at most 0.1 | 0.0353 | UI | ss_cold ipp=1.4m | 0.0353 | 0.0353 | met on the schematic |
+| Bit errors, 1.4 mA, 40% to 60% ones | at most 0 | 7 |  | ss_cold ipp=1.4m | 7 | 7 | missed on the schematic |
+| Eye width, 14 uA, 40% to 60% ones | at least 0.6 | 0.7574 | UI | ss_hot ipp=14u | 0.7574 | 0.8038 | met on the schematic |
+| Pulse-width distortion, 1.4 mA, 40% to 60% ones | at most 0.1 | 0.0033 | UI | ss_cold ipp=1.4m | 0.0033 | 0.0033 | met on the schematic |
 
-Run F took 24 min 48 s on 8 cores for the whole of .ci/run and 183 CPU minutes
-(182.2 user and 0.7 system), one thread for each ngspice run, counted by the
-shell for all of its children. Its longest runs were wakeup (4.9 min to
-5.4 min at each corner), acq at ff and 105 C (5.2 min), pd_light (4.7 min and
-5.0 min) and the mark-density eye at 14 uA (3.4 min and 3.6 min). These are
-wall times of single runs while eight ran at once, read from the run folders,
-and they are a record, not a timed test.
+The drawn cells' own configurations each ended SIGNOFF PASS in run H: DRC in
+the kit's KLayout deck and Magic's full rules, LVS, the extraction and the row
+below, and for the amplifier the planted layout fault follower_well, caught by
+LVS.
+
+| Cell | Row | Limit | Worst | Where | Area |
+|---|---|---|---|---|---|
+| tia | dark transimpedance alone | 64 dBohm to 68 dBohm | 64.39 dBohm | ff_hot | 88188 um2 |
+| agcdet | trip level against the replica threshold | -50 mV to 50 mV | 44.2 mV | ss_hot | 37888 um2 |
+| s2d | bandwidth into limiter 1 | at least 1.5 GHz | 1.95 GHz | ss_hot | 8097 um2 |
+
+Run H took 24 min 21 s on 8 cores for the whole of .ci/run and 176 CPU
+minutes (175.7 user and 0.6 system), one thread for each ngspice run, counted
+by the shell for all of its children. Its longest runs were wakeup (4.8 min to
+5.4 min at each corner), acq at ff and 105 C (4.7 min), pd_light (4.3 min and
+4.6 min) and acq at ss and -40 C (4.1 min). These are wall times of single
+runs while eight ran at once, read from the run folders, and they are a
+record, not a timed test.
+
+The drawn cells, from `make layout-png` (amplifier, detector, converter):
+
+![tia](doc/layout_tia.png) ![agcdet](doc/layout_agcdet.png) ![s2d](doc/layout_s2d.png)
 
 ![Eye at 14 uA, tt](doc/eye_tt_14u.png)
 
