@@ -603,8 +603,8 @@ extractions through the models configuration. The findings are listed below.
      - Dark to 1.6 mA data at ss and -40 C left 4 bit errors after 2 us on
        the extractions, none on the schematic (failure note 44).
      - Misses acq_errors
-     - A pump of twice the current left 2 errors and was not kept. The row
-       stays open.
+     - A pump of twice the current left 2 errors, and a pump and discharge
+       of four times left 117. Neither was kept, and the row stays open.
      - acq at ss and -40 C (signoff sim)
 
 Run G, the whole of .ci/run on commit 43c8b8d, failed one row that was not on

@@ -483,7 +483,11 @@ where the schematic had none. The gain control had reached only 0.32 V by
 2 us, and the amplifier's lower bandwidth (note 42) closes the partly
 controlled eye sooner. A pump of twice the charge current, tried on a copy of
 the detector and its layout, reached 0.72 V by 2 us and still left 2 errors,
-so it was not kept. The row acq_errors stays open. Acquisition within 2 us
+so it was not kept. A pump and a discharge both four times the first cut's,
+which keeps their ratio and so the trip level, reached 1.21 V by 2 us but
+left 117 errors there and raised the 1.4 mA mark-density errors at that corner
+from 7 to 11 (acq and eye_density on the extraction, signoff sim), so it was
+not kept either. The row acq_errors stays open. Acquisition within 2 us
 needs the gain control to settle to a level rather than a duty cycle, the
 same change as the open density row.
 
