@@ -607,7 +607,9 @@ extractions through the models configuration. The findings are listed below.
        of four times left 117. Neither was kept, and the row stays open.
      - acq at ss and -40 C (signoff sim)
 
-Run G, the whole of .ci/run on commit 43c8b8d, failed one row that was not on
+Run H ran every row named in sections 4 and 5 again with the drawn cells
+extracted, and its figures are those of README section 3. Run G, the whole of
+.ci/run on commit 43c8b8d, failed one row that was not on
 the open list, sd_assert_12u at ff and 105 C (failure note 45), and was
 repeated as run H after the SignalDetect window was lowered.
 
