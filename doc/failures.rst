@@ -503,3 +503,19 @@ total, which lowers both taps 0.7 dB. The sd bench at ff and ss and 105 C,
 with eight mismatch samples, then met every SignalDetect row, with 4.8 mV of
 margin at 12 uA, 7.6 mV at 4.7 uA and 8.0 mV in the worst sample at 4 uA
 (signoff sim).
+
+46. Longer converter reference against the mark-density errors
+==============================================================
+
+Since the converter's reference is the mean of vo, a longer averaging time
+follows a wandering mark density less. With the reference capacitor doubled
+(320 ns), tried on a copy of the converter and its layout, the 1.4 mA
+mark-density eye at ss, 1.62 V and -40 C had 5 errors against 7, but the
+1.4 mA PRBS7 eye there reached 0.1004 UI of pulse-width distortion against
+0.1 UI and wakeup_offset 3.04 us against 2 us (eye_density, eye and wakeup on
+the extraction, signoff sim). With it four times as large (640 ns) one error
+remained. Neither was kept, because the reference must settle within the
+wake-up and after the gain control steps at the start of data. Together with
+the balance-loop reference of notes 34 to 38 these are three attempts on
+density_errors_1m4. The gain control has to settle to a level, not a duty
+cycle, before the reference can be slowed.
