@@ -606,6 +606,14 @@ extractions through the models configuration. The findings are listed below.
      - A pump of twice the current left 2 errors, and a pump and discharge
        of four times left 117. Neither was kept, and the row stays open.
      - acq at ss and -40 C (signoff sim)
+   * - L7
+     - The 1.4 mA mark-density eye at ss and -40 C kept 7 errors on the
+       extractions, 8 on the schematics (failure note 46).
+     - Misses density_errors_1m4
+     - A reference of 320 ns left 5 errors but broke pwd and wakeup_offset,
+       and one of 640 ns left 1. Neither was kept, and the row stays open
+       after three attempts with the change of section 6.
+     - eye_density, eye and wakeup at ss and -40 C (signoff sim)
 
 Run H ran every row named in sections 4 and 5 again with the drawn cells
 extracted, and its figures are those of README section 3. Run G, the whole of
