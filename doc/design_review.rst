@@ -615,6 +615,13 @@ extractions through the models configuration. The findings are listed below.
        after three attempts with the change of section 6.
      - eye_density, eye and wakeup at ss and -40 C (signoff sim)
 
+Four locked rows kept less margin on the extractions than on the schematics
+(run H against run F): wakeup_offset 1.82 us at ss and 105 C against 0.93 us
+at worst, stability_tia 1.95 dB at ss and -40 C against 1.78 dB, pwd
+0.094 UI at ss and -40 C against 0.054 UI, and stability_agc 18.3% against
+12.6%, all within their limits. Why the offset loop settles later at ss and
+105 C has not been traced.
+
 Run H ran every row named in sections 4 and 5 again with the drawn cells
 extracted, and its figures are those of README section 3. Run G, the whole of
 .ci/run on commit 43c8b8d, failed one row that was not on
