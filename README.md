@@ -127,7 +127,10 @@ by the shell for all of its children. Its longest runs were wakeup (4.8 min to
 5.4 min at each corner), acq at ff and 105 C (4.7 min), pd_light (4.3 min and
 4.6 min) and acq at ss and -40 C (4.1 min). These are wall times of single
 runs while eight ran at once, read from the run folders, and they are a
-record, not a timed test.
+record, not a timed test. Run I, the same on commit 4a3fd85, whose changes
+since f82c959 are documents and the reasons in signoff/pending, gave an
+identical table and the same verdicts in 21 min 6 s and 151 CPU minutes
+(150.9 user and 0.5 system).
 
 The drawn cells, from `make layout-png` (amplifier, detector, converter):
 
