@@ -13,6 +13,7 @@ include make/sequencer.mk
 include make/layout.mk
 include make/records.mk
 include make/sd.mk
+include make/datasheet.mk
 
 # ------------------------------------------------------------------------------
 # Build

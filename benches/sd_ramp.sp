@@ -34,7 +34,7 @@ csd   sd_raw 0 5f
 .include far_end.inc
 
 .tran 20p 3.6u 0 50p
-.save v(vdd) v(sd_raw) v(amp)
+.save v(vdd) v(sd_raw) v(amp) v(xcore.xsd.sig_avg) v(xcore.xsd.ref_rect)
 
 .control
 run
@@ -44,6 +44,15 @@ meas tran t_release when v(sd_raw)=half fall=1
 meas tran assert_ua find v(amp) at=t_assert
 meas tran release_ua find v(amp) at=t_release
 print assert_ua release_ua
+
+* filter and replica levels against the ramp, for the datasheet's curve
+let sig_avg = v(xcore.xsd.sig_avg)
+let ref_rect = v(xcore.xsd.ref_rect)
+let sd_raw = v(sd_raw)
+let amp = v(amp)
+set wr_singlescale
+set wr_vecnames
+wrdata sd_ramp.dat amp sd_raw sig_avg ref_rect
 .endc
 
 .end

@@ -56,11 +56,11 @@ csd   sd    0 10f
 .ic v(xtop.xcore.osp)={vdd} v(xtop.xcore.osn)={vdd - 0.08}
 .tran 0.1n {tstop} 0 1n
 .save v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.xbias.ndiv)
-+ v(xtop.xcore.osp) v(xtop.xcore.osn)
++ v(xtop.xcore.osp) v(xtop.xcore.osn) v(xtop.en) v(xtop.fast)
 
 .control
 run
-linearize v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.xbias.ndiv) v(xtop.xcore.osp) v(xtop.xcore.osn)
+linearize v(xtop.xcore.xbias.nrs) v(xtop.xcore.xbias.nrep) v(xtop.xcore.xbias.ndiv) v(xtop.xcore.osp) v(xtop.xcore.osn) v(xtop.en) v(xtop.fast)
 let step = time[1] - time[0]
 let points = length(time)
 let tail = floor(100n / step + 0.5)
@@ -96,6 +96,14 @@ let offset_step_mv = (offset_start - offset_end) * 1e3
 print bias_settle_us
 print offset_settle_us
 print offset_step_mv
+
+* the sequence itself, for the datasheet's curve
+let en = v(xtop.en)
+let fast = v(xtop.fast)
+let bias = v(xtop.xcore.xbias.nrs)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat en fast bias offset
 .endc
 
 .end

@@ -45,7 +45,7 @@ class EyeResult:
 # ------------------------------------------------------------------------------
 # Table reading
 # ------------------------------------------------------------------------------
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     try:
         with open(path, "r") as handle:
             lines = handle.readlines()
@@ -55,7 +55,7 @@ def read_table(path):
     if not lines or not lines[0].split():
         raise MeasureFailure(f"{path} has no header line")
     header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureFailure(f"{path} lacks column(s) {', '.join(missing)} "
                             f"(header: {' '.join(header)})")
@@ -83,7 +83,7 @@ def read_table(path):
         bad = numbers[int(np.argwhere(~np.isfinite(data))[0][0])]
         raise MeasureFailure(f"{path} line {bad} holds a non-finite value")
 
-    table = {name: data[:, header.index(name)] for name in COLUMNS}
+    table = {name: data[:, header.index(name)] for name in columns}
     if np.any(np.diff(table["time"]) < 0):
         bad = numbers[int(np.argmax(np.diff(table["time"]) < 0)) + 1]
         raise MeasureFailure(f"{path} line {bad}: time runs backwards")
