@@ -77,6 +77,12 @@ def axes_for(title, size=(7, 4)):
     return plt, figure, axes
 
 
+def save(plt, figure, image):
+    figure.tight_layout()
+    figure.savefig(image)
+    plt.close(figure)
+
+
 def transimpedance(runs, image):
     points = sweep(Path(runs) / "tia_ac/spec/tia_ac", "idc", "zt_20m_dbohm")
     current = points[:, 0]
@@ -85,9 +91,7 @@ def transimpedance(runs, image):
     axes.semilogx(np.maximum(current, 5e-6) * 1e6, zt_ohm / 1e3, "o-", color="tab:blue")
     axes.set_xlabel("input current setting the gain control (uA; dark plotted at 5 uA)")
     axes.set_ylabel("transimpedance (kohm)")
-    figure.tight_layout()
-    figure.savefig(image)
-    plt.close(figure)
+    save(plt, figure, image)
 
 
 def signal_detect(runs, image):
@@ -95,20 +99,17 @@ def signal_detect(runs, image):
                            ("time", "amp", "sd_raw", "sig_avg", "ref_rect"))
     rising = table["time"] <= table["time"][np.argmax(table["amp"])]
     plt, figure, axes = axes_for("SignalDetect on a slow ramp of PRBS7 light, tt")
+    second = axes.twinx()
     for part, style, label in ((rising, "-", "rising"), (~rising, "--", "falling")):
         axes.plot(table["amp"][part], (table["sig_avg"] - table["ref_rect"])[part] * 1e3,
                   style, color="tab:blue", linewidth=0.8, label=f"filter minus threshold, {label}")
-    second = axes.twinx()
-    for part, style in ((rising, "-"), (~rising, "--")):
         second.plot(table["amp"][part], table["sd_raw"][part], style, color="tab:red", linewidth=0.8)
     axes.axhline(0.0, color="grey", linewidth=0.6)
     axes.set_xlabel("input (uA pp)")
     axes.set_ylabel("filter minus threshold (mV)")
     second.set_ylabel("sd_raw (V)", color="tab:red")
     axes.legend(fontsize=8, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(image)
-    plt.close(figure)
+    save(plt, figure, image)
 
 
 def wakeup(runs, image):
@@ -116,8 +117,9 @@ def wakeup(runs, image):
                            ("time", "en", "fast", "bias", "offset"))
     shown = table["time"] <= 4e-6
     time_us = table["time"][shown] * 1e6
-    plt, figure, axes = axes_for("Wake-up from power-down, dark, tt", size=(7, 5))
+    plt, figure, axes = axes_for("", size=(7, 5))
     axes.remove()
+    figure.suptitle("Wake-up from power-down, dark, tt", fontsize=10)
     top = figure.add_subplot(3, 1, 1)
     middle = figure.add_subplot(3, 1, 2, sharex=top)
     bottom = figure.add_subplot(3, 1, 3, sharex=top)
@@ -136,9 +138,7 @@ def wakeup(runs, image):
     bottom.set_xlabel("time (us; pd falls at 0.2 us)")
     for part in (top, middle, bottom):
         part.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(image)
-    plt.close(figure)
+    save(plt, figure, image)
 
 
 def eyes(runs, doc):
