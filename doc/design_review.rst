@@ -637,3 +637,25 @@ inside the supply), wakeup at ss and
 -40 C (0.087 us and 0.95 us), sd at ss and -40 C (all four rows met), noise at
 ss and 105 C (0.316 uA), stability_offset at ss and -40 C (0.79%) and
 stability_tia at ss and 105 C (1.79 dB).
+
+9 Sequencer power-up
+====================
+
+A reading of the sequencer's RTL found the power-up case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - pd low through power-up. A state with qualified set and fast_q set or
+       en_q clear is never left, because only reset clears qualified, so
+       fast stays high.
+     - Endangers pwd
+     - The port table holds pd high while VDD ramps
+     - No bench

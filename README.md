@@ -44,8 +44,12 @@ The macro rx_top has the ports below.
 | iin | input | photodiode anode, photocurrent flows into the pin |
 | outp, outn | output | CML data, 50 ohm back-terminated, for 50 ohm to VDD at the far end |
 | sd | output | SignalDetect, CMOS level |
-| pd | input | power-down, active high, asynchronous |
+| pd | input | power-down, active high, asynchronous, held high while VDD ramps and released once VDD is within 1.62 V to 1.98 V (the sequencer has no power-on reset) |
 | clk | input | 50 MHz sequencer clock |
+
+With pd low from power-up, the sequencer's flops keep whatever state the
+supply ramp leaves them in, and some of those states hold the converter's
+reference and the offset loop in their fast mode for good.
 
 ## 3 Results
 
