@@ -134,7 +134,10 @@ runs while eight ran at once, read from the run folders, and they are a
 record, not a timed test. Run I, the same on commit 4a3fd85, whose changes
 since f82c959 are documents and the reasons in signoff/pending, gave an
 identical table and the same verdicts in 21 min 6 s and 151 CPU minutes
-(150.9 user and 0.5 system).
+(150.9 user and 0.5 system). Run J, the same on commit 554b606, which adds
+the datasheet curve script, waveform saves in wakeup and sd_ramp and
+documents since 4a3fd85, again gave an identical table and the same verdicts,
+in 24 min 46 s and 177 CPU minutes (175.8 user and 1.1 system).
 
 The drawn cells, from `make layout-png` (amplifier, detector, converter):
 
