@@ -31,7 +31,7 @@ benches/density.inc: scripts/density_pwl.py scripts/prbs7_pwl.py
 # ------------------------------------------------------------------------------
 SIM_RUN := build/signoff/magelin.sim.eye
 
-sim: build
+sim: build pex
 	signoff sim $(CONFIG) eye --corner tt --at ipp=14u --samples 0
 	$(PYTHON) scripts/eye_plot.py $(SIM_RUN)/spec/eye/tt_ipp_14u/eye.dat build/eye_tt_14u.png
 
